@@ -52,15 +52,16 @@ Cw5 latch vss 60f
 .ends
 
 .subckt clkgen_inv a y vdd vss wn=0.42 wp=0.84
-* minimum length: speed, the edges are regenerated downstream
-XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* NMOS at 0.18 um: the 0.15 um bins from 0.84 um up need several times the
+* Newton iterations at ff and -40 C
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.18 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
 .subckt clkgen_nor2 a b y vdd vss
-* series PMOS twice as wide to match the rise
-XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* series PMOS twice as wide to match the rise, NMOS at 0.18 um as in the inverter
+XMN1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMP1 m a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.97 as=0.97 pd=7.3 ps=7.3
 XMP2 y b m vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.97 as=0.97 pd=7.3 ps=7.3
 .ends
