@@ -5,30 +5,55 @@ CORNERS := tt ss_cold ss_hot ff_cold
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all test loop sim corners signoff lock clean
+.PHONY: all python test loop sim corners crossed loop-mismatch signoff lock clean
 
-all: encoder
+all: python encoder
 
 include rtl/build.mk
 
+# Install the Python packages that the scripts and tests import
+PYTHON_STAMP := build/python-packages.stamp
+
+python: $(PYTHON_STAMP)
+
+$(PYTHON_STAMP): requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build
+	touch $@
+
 # Run the encoder test in Icarus and the Python tests
-test: encoder encoder-test
+test: python encoder encoder-test
 	$(PYTHON) -m pytest -q tests
 
 # Run the whole modulator at one corner
-loop: encoder
+loop: python encoder
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # Run one bench at one corner, e.g. make sim BENCH=settle CORNER=ss_hot
-sim: encoder
+sim: python encoder
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run one bench at every corner, one after another
-corners: encoder
+corners: python encoder
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $(BENCH) --corner $$corner || exit 1; done
 
+# Run each block's shortest bench at the crossed corners, outside CI
+CROSSED_CORNERS := ff_hot_low,ss_cold_high,ss_hot_rclow,ff_cold_rchigh
+CROSSED_BENCHES := tgate stab1 stab2 settle flash dac_caps startup
+
+crossed: python encoder
+	signoff sim design/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+		--samples 0 -j 4 --out build/crossed
+
+# Run the whole loop with mismatch at tt, outside CI
+LOOP_MISMATCH_SEED := 2026
+
+loop-mismatch: python encoder
+	signoff sim design/mismatch.toml loop --corner tt --samples 2 \
+		--seed $(LOOP_MISMATCH_SEED) -j 2 --out build/loop-mismatch
+
 # Run the whole sign-off
-signoff: encoder
+signoff: python encoder
 	signoff run $(CONFIG)
 
 # Refresh the locked limits from the shared lock
