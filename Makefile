@@ -7,9 +7,10 @@ export TMPDIR := /tmp
 
 .PHONY: all test loop sim corners signoff lock clean
 
-all: encoder
+all: encoder gds
 
 include rtl/build.mk
+include layout/build.mk
 
 # Run the encoder test in Icarus and the Python tests
 test: encoder encoder-test

@@ -1,8 +1,14 @@
-DAC1 element capacitance match
+DAC1 and Cs1 unit capacitance match
 * Each of eight copies of the array has one element's bottom plates driven
 * with 1 V AC through that element's own switch, held in its discharge
 * state. The current into each top plate, held at AC ground, gives the unit's
-* capacitance, C = |I| / (2 pi f). At 100 kHz the switch adds under 1e-6.
+* capacitance, C = |I| / (2 pi f), with the coupling of that element's wires
+* to both top plates. A ninth copy drives the Cs1 plates sp and sn directly,
+* which gives the mean Cs1 unit of each side. At 100 kHz the switch adds
+* under 1e-6.
+
+.include spice/tgate.sp
+.include spice/dac_switch.sp
 
 Vdd vdd 0 {vdd}
 Vrp vrefp 0 {vrefp}
@@ -119,6 +125,19 @@ XS8_6 bp8_6 bn8_6 sel on dis vrefp vrefn quiet vdd 0 dac_switch
 XS8_7 bp8_7 bn8_7 sel on dis vrefp vrefn quiet vdd 0 dac_switch
 XS8_8 bp8_8 bn8_8 sel on dis vrefp vrefn drive vdd 0 dac_switch
 
+* copy 9, Cs1
+Vtp9 topp tp9 0
+Vtn9 topn tn9 0
+X9 tp9 tn9 bp9_1 bp9_2 bp9_3 bp9_4 bp9_5 bp9_6 bp9_7 bp9_8 bn9_1 bn9_2 bn9_3 bn9_4 bn9_5 bn9_6 bn9_7 bn9_8 drive drive 0 dac_array
+XS9_1 bp9_1 bn9_1 sel on dis vrefp vrefn quiet vdd 0 dac_switch
+XS9_2 bp9_2 bn9_2 sel on dis vrefp vrefn quiet vdd 0 dac_switch
+XS9_3 bp9_3 bn9_3 sel on dis vrefp vrefn quiet vdd 0 dac_switch
+XS9_4 bp9_4 bn9_4 sel on dis vrefp vrefn quiet vdd 0 dac_switch
+XS9_5 bp9_5 bn9_5 sel on dis vrefp vrefn quiet vdd 0 dac_switch
+XS9_6 bp9_6 bn9_6 sel on dis vrefp vrefn quiet vdd 0 dac_switch
+XS9_7 bp9_7 bn9_7 sel on dis vrefp vrefn quiet vdd 0 dac_switch
+XS9_8 bp9_8 bn9_8 sel on dis vrefp vrefn quiet vdd 0 dac_switch
+
 .control
 ac lin 1 100k 100k
 
@@ -139,9 +158,11 @@ let cp7 = mag(i(Vtp7))/(2*pi*100k)
 let cn7 = mag(i(Vtn7))/(2*pi*100k)
 let cp8 = mag(i(Vtp8))/(2*pi*100k)
 let cn8 = mag(i(Vtn8))/(2*pi*100k)
+let csp = mag(i(Vtp9))/(2*pi*100k)/8
+let csn = mag(i(Vtn9))/(2*pi*100k)/8
 
-* largest deviation from the array mean
-let c = vector(16)
+* largest deviation from the mean of the 32 active units
+let c = vector(18)
 let c[0] = cp1
 let c[1] = cn1
 let c[2] = cp2
@@ -158,10 +179,16 @@ let c[12] = cp7
 let c[13] = cn7
 let c[14] = cp8
 let c[15] = cn8
-let cmean = mean(c)
+let c[16] = csp
+let c[17] = csn
+let cmean = (mean(c[0,15])*16 + 8*csp + 8*csn)/32
 let dev = 100*vecmax(abs(c - cmean))/cmean
+let dac_dev = 100*vecmax(abs(c[0,15] - cmean))/cmean
+let cs1_dev = 100*vecmax(abs(c[16,17] - cmean))/cmean
 let cmean_ff = 1e15*cmean
 echo "unit_cap_ff = $&cmean_ff"
+echo "dac_dev_pct = $&dac_dev"
+echo "cs1_dev_pct = $&cs1_dev"
 echo "max_dev_pct = $&dev"
 .endc
 .end

@@ -1,0 +1,13 @@
+# DAC unit array build rules
+
+PYTHON_EXE ?= python3
+DAC_ARRAY_GDS := build/gds/dac_array.gds
+
+.PHONY: gds
+
+gds: $(DAC_ARRAY_GDS)
+
+# Draw the array with klayout.db
+$(DAC_ARRAY_GDS): layout/dac_array.py layout/build.mk
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/dac_array.py $@
