@@ -11,3 +11,8 @@ gds: $(DAC_ARRAY_GDS)
 $(DAC_ARRAY_GDS): layout/dac_array.py layout/build.mk
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/dac_array.py $@
+
+# Redraw the committed picture of the array
+.PHONY: plot
+plot: $(DAC_ARRAY_GDS)
+	$(PYTHON_EXE) layout/plot_dac_array.py $< doc/dac_array.png
