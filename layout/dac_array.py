@@ -9,14 +9,16 @@ MET2, VIA2, MET3, CAPM, VIA3, MET4 = (69, 20), (69, 44), (70, 20), (89, 44), (70
 PIN, LABEL = 16, 5
 
 # Unit and pitch, in nm
+# The pitch leaves 1.28 um between bottom plates and 1.42 um from a stub to the next MIM plate,
+# over capm.2b (1.2 um) and Magic's 1.34 um from a MIM plate to unrelated met3.
 SIDE = 11030
 PITCH_X = 12600
 PITCH_Y = 13050
 RING = 140
 STUB = 600
-STRAP = 3000
+STRAP = 1200
 PATCH_INSET = 600
-VIA3_SIZE, VIA3_PITCH, VIA3_COLUMNS, VIA3_ROWS = 200, 400, 8, 6
+VIA3_SIZE, VIA3_PITCH, VIA3_COLUMNS, VIA3_ROWS = 200, 400, 8, 2
 VIA2_SIZE = 200
 WIRE = 400
 WIRE_OFFSETS = {3: SIDE // 2 - 1500, 2: SIDE // 2 + 1500}
@@ -63,7 +65,7 @@ def unit(shapes, column, row, dummy=False):
         shapes[MET4].insert(box(x + PATCH_INSET, y + PATCH_INSET, x + SIDE - PATCH_INSET, y + SIDE + 500))
         return None
 
-    # Drop the bottom plate to met2 beside the plate, never under it
+    # Drop the bottom plate to met2 in the stub, because Magic allows no via2 under the MIM plate
     middle = x + WIRE_OFFSETS[row]
     for vx in (middle - 350, middle + 150):
         shapes[VIA2].insert(box(vx, y + SIDE + 200, vx + VIA2_SIZE, y + SIDE + 400))
@@ -71,7 +73,7 @@ def unit(shapes, column, row, dummy=False):
     return middle
 
 
-def half(layout, cell):
+def half():
     """The P side, dummies above and beside it, and half of the ring's ties; the N side is its copy turned 180 degrees."""
     shapes = {layer: db.Shapes() for layer in (MET2, VIA2, MET3, CAPM, VIA3, MET4)}
     top_edge = corner(0, 4)[1] + SIDE + STUB
@@ -101,7 +103,9 @@ def half(layout, cell):
     for x in (left, right):
         shapes[MET4].insert(box(x + PATCH_INSET, -1000, x + SIDE - PATCH_INSET, ring_y + PATCH_INSET))
 
-    # Join the top plates: a narrow strap along each row's centre, over the end gaps, and bridges over the gaps between columns
+    # Join the top plates: a strap along each row's centre, over the end gaps, and bridges over the gaps between columns.
+    # Magic counts met4 over the MIM plate as coupling to the bottom plate, about 0.9 fF a unit for each um of strap width,
+    # so the strap is kept narrow. No met4 lies over the gaps between rows, where the bottom-plate wires cross without met3 above.
     for row in P_SIDE:
         y = corner(0, row)[1] + SIDE // 2
         shapes[MET4].insert(box(left + SIDE, y - STRAP // 2, right, y + STRAP // 2))
@@ -122,7 +126,7 @@ def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("dac_array")
-    shapes, labels = half(layout, cell)
+    shapes, labels = half()
     turn = db.Trans(db.Trans.R180)
 
     # Merge each layer with its turned copy

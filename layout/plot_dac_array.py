@@ -8,8 +8,8 @@ import klayout.lay as lay
 # Layer colours, drawn bottom to top
 STYLE = [
     ((69, 20), 0x2060ff, 0),
-    ((70, 20), 0x30b050, 2),
-    ((89, 44), 0xe08020, 5),
+    ((70, 20), 0x30a050, 1),
+    ((89, 44), 0xf0a040, 2),
     ((70, 44), 0x202020, 0),
     ((71, 20), 0xc02090, 9),
 ]
