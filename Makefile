@@ -7,9 +7,10 @@ export TMPDIR := /tmp
 
 .PHONY: all python test loop sim corners crossed loop-mismatch signoff lock clean
 
-all: python encoder
+all: python encoder gds
 
 include rtl/build.mk
+include layout/build.mk
 
 # Install the Python packages that the scripts and tests import
 PYTHON_STAMP := build/python-packages.stamp
