@@ -9,9 +9,6 @@ export TMPDIR := /tmp
 
 all: python encoder gds
 
-include rtl/build.mk
-include layout/build.mk
-
 # Install the Python packages that the scripts and tests import
 PYTHON_STAMP := build/python-packages.stamp
 
@@ -21,6 +18,9 @@ $(PYTHON_STAMP): requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	mkdir -p build
 	touch $@
+
+include rtl/build.mk
+include layout/build.mk
 
 # Run the encoder test in Icarus and the Python tests
 test: python encoder encoder-test
