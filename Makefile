@@ -27,35 +27,35 @@ test: python encoder encoder-test
 	$(PYTHON) -m pytest -q tests
 
 # Run the whole modulator at one corner
-loop: python encoder
+loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # Run one bench at one corner, e.g. make sim BENCH=settle CORNER=ss_hot
-sim: python encoder
+sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run one bench at every corner, one after another
-corners: python encoder
+corners: all
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $(BENCH) --corner $$corner || exit 1; done
 
 # Run each block's shortest bench at the crossed corners, outside CI
 CROSSED_CORNERS := ff_hot_low,ss_cold_high,ss_hot_rclow,ff_cold_rchigh
 CROSSED_BENCHES := tgate stab1 stab2 settle flash dac_caps startup
 
-crossed: python encoder
+crossed: all
 	signoff sim design/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
 		--samples 0 -j 4 --out build/crossed
 
 # Run the whole loop with mismatch at tt, outside CI
 LOOP_MISMATCH_SEED := 2026
 
-loop-mismatch: python encoder
+loop-mismatch: all
 	signoff sim design/mismatch.toml loop --corner tt --samples 2 \
 		--seed $(LOOP_MISMATCH_SEED) -j 2 --out build/loop-mismatch
 
-# Run the whole sign-off
-signoff: python encoder
-	signoff run $(CONFIG)
+# Run the whole sign-off of both configurations
+signoff: all
+	for config in signoff/mira_gauge.toml signoff/dac_array.toml; do signoff run $$config || exit 1; done
 
 # Refresh the locked limits from the shared lock
 lock:
