@@ -50,6 +50,8 @@ Aenc [rst_d clk_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d]
 + [code3_d code2_d code1_d code0_d s8_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d] encoder_model
 Aout [s8_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d] [s8 s7 s6 s5 s4 s3 s2 s1] to_level
 
+* bypass unchanged devices, checked against the step means at tt
+.option bypass=1
 .save v(vdd) v(xm.p1) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8)
 .save v(xm.sel1) v(xm.sel2) v(xm.sel3) v(xm.sel4) v(xm.sel5) v(xm.sel6) v(xm.sel7) v(xm.sel8)
 .save v(xm.int1p) v(xm.int1n) v(xm.int2p) v(xm.int2n) i(Vdd)

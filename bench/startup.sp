@@ -49,6 +49,8 @@ Aenc [rst_d clk_d t8_d t7_d t6_d t5_d t4_d t3_d t2_d t1_d]
 + [code3_d code2_d code1_d code0_d s8_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d] encoder_model
 Aout [s8_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d] [s8 s7 s6 s5 s4 s3 s2 s1] to_level
 
+* bypass unchanged devices, checked against the step means at tt
+.option bypass=1
 .save v(vcms) v(xm.int1p) v(xm.int1n) v(xm.int2p) v(xm.int2n)
 .control
 set noaskquit
