@@ -190,5 +190,8 @@ echo "unit_cap_ff = $&cmean_ff"
 echo "dac_dev_pct = $&dac_dev"
 echo "cs1_dev_pct = $&cs1_dev"
 echo "max_dev_pct = $&dev"
+
+* report the analysis time
+rusage time
 .endc
 .end

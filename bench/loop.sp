@@ -82,5 +82,8 @@ let sel8 = v(xm.sel8)
 set wr_singlescale
 set wr_vecnames
 wrdata loop_samples.txt p1 t1 t2 t3 t4 t5 t6 t7 t8 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8
+
+* report the analysis time
+rusage time
 .endc
 .end

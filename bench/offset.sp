@@ -52,5 +52,8 @@ let offset = 1e3*(vb - va)/12/0.25
 let drift = 1e6*(vb - va)/12
 echo "drift_uv_per_cycle = $&drift"
 echo "offset_mv = $&offset"
+
+* report the analysis time
+rusage time
 .endc
 .end

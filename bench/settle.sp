@@ -68,5 +68,8 @@ let settle = (tset - tp2)*1e9
 let stepv = vf - v0
 echo "step_v = $&stepv"
 echo "settle_time_ns = $&settle"
+
+* report the analysis time
+rusage time
 .endc
 .end

@@ -191,5 +191,8 @@ foreach mode dm cm
     end
   end
 end
+
+* report the analysis time
+rusage time
 .endc
 .end

@@ -184,5 +184,8 @@ foreach mode dm cm
     end
   end
 end
+
+* report the analysis time
+rusage time
 .endc
 .end

@@ -88,5 +88,8 @@ let cm2_end = 1e3*cm2[16*139 + 15]
 echo "cm1_end_mv = $&cm1_end"
 echo "cm2_end_mv = $&cm2_end"
 echo "settle_us = $&settle"
+
+* report the analysis time
+rusage time
 .endc
 .end
