@@ -2,7 +2,7 @@
 .subckt bias ibias vbp vbpc vbnc vbn vcmi vdd vss
 
 * reference diode, wide-swing
-* same densities as the OTA sink and NMOS cascode, so the mirrors see equal Vds
+* same Vgs as the OTA sinks and same density as the NMOS cascodes, so the mirrors see equal Vds
 XMB1 nref ibias vss vss sky130_fd_pr__nfet_01v8 w=16.67 l=5.33 ad=4.8343 as=4.8343 pd=33.92 ps=33.92 nf=1
 XMB1C ibias vbnc nref vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 

@@ -11,12 +11,17 @@ XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8 w=400 l=1 ad=116 as=116 pd=800.5
 XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58 nf=1
 
 * folding sinks
-* 533 um2 at 5.33 um long: about half the pair's offset
-XMN1 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=5.33 ad=29 as=29 pd=200.58 ps=200.58 nf=1
-XMN2 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=100 l=5.33 ad=29 as=29 pd=200.58 ps=200.58 nf=1
+* 8 um long, because at a fixed current their flicker noise falls with the
+* square of the length. W/L is 7% below the reference's, because vbn is shared
+* with the second OTA and the longer device carries more current at the same
+* gate voltage. Longer sinks cost hold-phase margin through the capacitance
+* they add at the folding nodes.
+XMN1 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=140 l=8 ad=40.6 as=40.6 pd=280.58 ps=280.58 nf=1
+XMN2 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=140 l=8 ad=40.6 as=40.6 pd=280.58 ps=280.58 nf=1
 * a quarter of the sink current follows the common-mode feedback
-XMF1 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=33.3 l=5.33 ad=9.657 as=9.657 pd=67.18 ps=67.18 nf=1
-XMF2 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=33.3 l=5.33 ad=9.657 as=9.657 pd=67.18 ps=67.18 nf=1
+* 8 um long for noise and trimmed as the sinks. Longer would slow the common-mode loop further.
+XMF1 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=46.6 l=8 ad=13.51 as=13.51 pd=93.78 ps=93.78 nf=1
+XMF2 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=46.6 l=8 ad=13.51 as=13.51 pd=93.78 ps=93.78 nf=1
 
 * NMOS cascodes
 XMC1 outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1
