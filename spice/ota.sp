@@ -14,8 +14,8 @@ XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8 w=400 l=1 ad=116 as=116 pd=800.5
 * 8 um long, because at a fixed current their flicker noise falls with the
 * square of the length. W/L is 7% below the reference's, because vbn is shared
 * with the second OTA and the longer device carries more current at the same
-* gate voltage. Longer sinks cost hold-phase margin through the capacitance
-* they add at the folding nodes.
+* gate voltage. Longer sinks cost hold-phase margin and deepen the
+* summing-node kick, because they add capacitance at the folding nodes.
 XMN1 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=140 l=8 ad=40.6 as=40.6 pd=280.58 ps=280.58 nf=1
 XMN2 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=140 l=8 ad=40.6 as=40.6 pd=280.58 ps=280.58 nf=1
 * a quarter of the sink current follows the common-mode feedback
