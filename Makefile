@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all test loop sim corners signoff lock clean
+.PHONY: all test loop sim corners flash-mismatch signoff lock clean
 
 all: encoder
 
@@ -26,6 +26,15 @@ sim: encoder
 # Run one bench at every corner, one after another
 corners: encoder
 	for corner in $(CORNERS); do signoff sim $(CONFIG) $(BENCH) --corner $$corner || exit 1; done
+
+# Flash thresholds over mismatch samples at tt, two runs at a time
+# Seed 1 gives the samples seeds 10001 to 10030.
+MISMATCH_SEED := 1
+MISMATCH_SAMPLES := 30
+MISMATCH_OUT := build/flash-mismatch
+flash-mismatch:
+	signoff sim $(CONFIG) flash_thresholds --corner tt --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) -j 2 --out $(MISMATCH_OUT)
+	$(PYTHON) scripts/flash_spread.py --expect $(MISMATCH_SAMPLES) $(MISMATCH_OUT)/spec/flash_thresholds
 
 # Run the whole sign-off
 signoff: encoder
