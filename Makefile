@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all python test loop sim corners crossed loop-mismatch signoff lock clean
+.PHONY: all python test loop sim corners crossed loop-mismatch flash-mismatch signoff lock clean
 
 all: python encoder gds
 
@@ -40,7 +40,7 @@ corners: all
 
 # Run each block's shortest bench at the crossed corners, outside CI
 CROSSED_CORNERS := ff_hot_low,ss_cold_high,ss_hot_rclow,ff_cold_rchigh
-CROSSED_BENCHES := tgate stab1 stab2 settle flash dac_caps startup
+CROSSED_BENCHES := tgate clkgen stab1 stab2 settle flash dac_caps startup
 
 crossed: all
 	signoff sim design/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
@@ -52,6 +52,15 @@ LOOP_MISMATCH_SEED := 2026
 loop-mismatch: all
 	signoff sim design/mismatch.toml loop --corner tt --samples 2 \
 		--seed $(LOOP_MISMATCH_SEED) -j 2 --out build/loop-mismatch
+
+# Flash thresholds over mismatch samples at tt, two runs at a time
+# Seed 1 gives the samples seeds 10001 to 10030.
+FLASH_MISMATCH_SEED := 1
+FLASH_MISMATCH_SAMPLES := 30
+FLASH_MISMATCH_OUT := build/flash-mismatch
+flash-mismatch: all
+	signoff sim $(CONFIG) flash_thresholds --corner tt --samples $(FLASH_MISMATCH_SAMPLES) --seed $(FLASH_MISMATCH_SEED) -j 2 --out $(FLASH_MISMATCH_OUT)
+	$(PYTHON) scripts/flash_spread.py --expect $(FLASH_MISMATCH_SAMPLES) $(FLASH_MISMATCH_OUT)/spec/flash_thresholds
 
 # Run the whole sign-off of both configurations
 signoff: all
