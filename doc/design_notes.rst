@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut of mira-gauge was built:
-what was seen, why, what was changed and the run that showed it. Runs are
+Each entry is a failure met while mira-gauge was built and taken over its
+corners: what was seen, why, what was changed and the run that showed it. Runs are
 ``signoff sim signoff/mira_gauge.toml BENCH --corner CORNER`` on the
 schematic unless the entry says otherwise.
 
@@ -16,6 +16,71 @@ Non-overlap too short
    the feedback, giving 2.3 ns at tt, 3.5 ns at ss_cold and 1.5 ns at
    ff_cold. Run: a scratch clock bench at tt, ss_cold and ff_cold with 1 pF
    on every phase.
+
+Edges after the move to 0.18 um NMOS
+   Symptom: every NMOS pull-down of the clock generator went from 0.15 to
+   0.18 um at the same width (see the ff_cold entry under Simulation time),
+   which could have shortened the non-overlap and the time SEL has before
+   P2D rises. Fix: none was needed. No edge moved by more than 0.1 ns, so
+   the widths are kept. The table gives the ``clkgen`` bench on the commit
+   before the change and after it, with each phase loaded by the gate
+   charge of its switches (170 to 300 fF on the NMOS phases). Times are in
+   ns between 50% crossings. Run: ``clkgen`` at every corner on both
+   commits (schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt before / after
+        - ss_cold before / after
+        - ss_hot before / after
+        - ff_cold before / after
+      * - P2D rising after ENC_CLK rising
+        - 4.76 / 4.84
+        - 6.74 / 6.82
+        - 6.98 / 7.08
+        - 3.17 / 3.23
+      * - P1D falling to P2 rising
+        - 2.27 / 2.27
+        - 3.17 / 3.20
+        - 3.32 / 3.33
+        - 1.51 / 1.51
+      * - P2D falling to P1 rising
+        - 2.21 / 2.23
+        - 3.11 / 3.13
+        - 3.26 / 3.27
+        - 1.49 / 1.47
+      * - P1 falling to P2 rising
+        - 3.37 / 3.38
+        - 4.73 / 4.77
+        - 4.93 / 4.96
+        - 2.24 / 2.25
+      * - P2 falling to P1 rising
+        - 3.31 / 3.33
+        - 4.66 / 4.69
+        - 4.86 / 4.88
+        - 2.20 / 2.20
+      * - LATCH rising after P2 falling
+        - -0.08 / -0.12
+        - -0.09 / -0.11
+        - -0.13 / -0.17
+        - -0.07 / -0.08
+
+   LATCH leads P2's 50% point by about 0.1 ns, which is harmless because
+   INT2 is held until P1 rises 3.3 ns or more later. With these loads P2D
+   follows ENC_CLK by 6.8 ns at ss_cold, not the 7.5 ns measured earlier
+   with 1 pF on every phase, so the SEL output delay of the logic flow must
+   be taken from 6.8 ns. At ff_cold SEL has 3.2 ns, so the 2 ns rule holds
+   there with the 0.7 ns a synthesised encoder needs.
+
+Clock bench gaps off by 0.24 ns
+   Symptom: the first ``clkgen`` run read the P1-to-P2 gap at ff_cold as
+   2.49 ns, against 2.25 ns with a 0.01 ns step. Cause: the 1 ns print step
+   also capped the time step, and the 50% crossings were interpolated
+   across coarse points. Fix: the time step is capped at 0.05 ns, which
+   reads within 0.015 ns of the 0.01 ns run in 22 s. Run: ``clkgen`` at
+   ff_cold and copies of its run deck with both steps.
 
 DAC switches
 ------------
@@ -67,6 +132,93 @@ OTA offset 1.74 mV
    and top sources from 360 to 722 um^2, giving 1.56 mV. Run: ``ota_op`` at
    tt with ``--samples 30``.
 
+Noise bench reads the OTA 2.4 times quieter than the review
+   Symptom: ``ota_noise`` at tt read 86.1 nV/rtHz at 1 kHz and 6.27 uV rms
+   from 31 Hz to 8 kHz at the OTA input, against 204 nV/rtHz and 14.9 uV
+   rms in the review's finding R13, with the same device shares (sinks
+   58%, common-mode feedback sinks 19%, pair 19%, top sources 4%). Cause:
+   the bench refers the differential output noise to a source in series
+   with the OTA input, and a 100 kOhm resistor in that place adds its 4kTR
+   within 1e-4 %. The review's figures are close to the bench's output
+   noise times the noise gain of 1.51 (1.58 uV/rtHz at 10 Hz, 197 nV/rtHz,
+   14.3 uV rms), which is the likely cause but was not proven. Fix: the
+   bench repeats the resistor check on every run and prints
+   ``key_error_pct``. Run: ``ota_noise`` at tt with the 5.33 um sinks.
+
+Noise analysis aborted in the first noise bench
+   Symptom: "noise simulation(s) aborted", then "measure limited to tran,
+   dc, sp, or ac analysis". Cause: the input source had no AC value, and
+   ``meas`` does not read noise plots. Fix: ``ac 1`` on the input source,
+   and the 1 kHz density read from a three-point sweep centred on 1 kHz.
+   Run: ``ota_noise`` at tt.
+
+Sinks sized for flicker noise
+   The folding sinks and the common-mode feedback sinks of the first OTA
+   were lengthened from 5.33 to 8 um at the same current, because the
+   kit's flicker noise at a fixed current falls with the square of the
+   length. Their gm was not lowered by a larger overdrive, because vbn also
+   biases the second OTA. The figure is the in-band noise at the modulator
+   input, four times the OTA's input-referred power, from ``ota_noise`` (a
+   .noise estimate, because ngspice has no periodic noise analysis).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Sinks / cmfb sinks (W/L, um)
+        - tt (V^2)
+        - ss_hot (V^2)
+        - What else moved
+      * - Before
+        - 100/5.33, 33.3/5.33
+        - 1.57e-10
+        - 1.71e-10
+        - hold-phase margin 69.6 deg at ss_cold
+      * - 1
+        - 200/10.66, 66.6/10.66
+        - 7.16e-11
+        - not run
+        - hold-phase margin 58.5 deg at ss_cold, below the 60 of the row;
+          cmfb - vbn -26.5 mV at tt and -36.9 mV at ss_cold
+      * - 2
+        - 140/8, 33.3/5.33
+        - 1.10e-10
+        - 1.22e-10
+        - margin 65.6 deg at ss_cold, kick 8.6 mV deeper
+      * - 3, kept
+        - 140/8, 46.6/8
+        - 9.43e-11
+        - 1.04e-10
+        - margin 64.5 deg at ss_cold, kick 12.3 mV deeper, common-mode
+          loop gain 5 dB lower
+
+   Attempt 1 failed because the longer devices add capacitance at the
+   folding nodes and on cmfb, and at the same vbn they carry 7 to 9% more
+   current than the 5.33 um reference. The kept sizing has W/L 7% below
+   the reference's, so the mirrors keep their current and Vds. With it the
+   noise is 7.2e-11 V^2 at ss_cold, 1.04e-10 at ss_hot and 7.7e-11 at
+   ff_cold, below the 1.5e-10 V^2 allocated at every corner. The supply
+   current and the tail current did not change. Runs: ``ota_noise`` at
+   every corner, ``stab1`` at every corner, ``settle`` at every corner,
+   ``offset`` and ``ota_op`` at tt with 30 samples (schematic, array not
+   drawn yet).
+
+Longer sinks deepen the summing-node kick
+   Symptom: with the 8 um sinks the kick of the settling case in
+   ``ota_op`` reached -114.1 mV at tt, -101.1 mV at ss_cold and -136.7 mV
+   at ff_cold, about 12 mV deeper than with the 5.33 um sinks. Cause: the
+   folding nodes carry more capacitance, so the OTA answers the step more
+   slowly. Fix: none. It adds to the open kick item of the review table.
+   Runs: ``ota_op`` at tt, ss_cold and ff_cold.
+
+OTA offset above its allocation
+   Symptom: ``ota_op`` at tt with 30 samples gave \|mean\| + 3 sigma of
+   1.98 mV with the 5.33 um sinks, not the 1.56 mV recorded earlier, and
+   1.85 mV with the 8 um sinks, against the 1.7 mV allocated. Cause: not
+   found. The offset row of the whole first integrator passes at 3.14 mV
+   (mean -0.09 mV, sigma 1.02 mV). Run: ``ota_op`` and ``offset`` at tt,
+   30 samples.
+
 Flash
 -----
 
@@ -100,6 +252,110 @@ Flash bench six times slower with KLU
    bench. The loop bench is the other way round (124 s with KLU, 188 s with
    sparse for 20 cycles), so it keeps KLU. Runs: ``flash`` at ss_cold and a
    20-cycle copy of ``loop`` at tt.
+
+Flash after the move to 0.18 um NMOS
+   Symptom: the comparator's clocked tail (2 um) and latch pair (1 um) went
+   from 0.15 to 0.18 um, which could have slowed the decision and moved the
+   thresholds. Fix: none was needed. Every threshold moved by 0.2 mV or
+   less and the decision by 0.1 ns or less. The slowest decision is
+   2.47 ns at ss_cold, inside the 5 ns allowed. Thresholds are
+   antisymmetric, so only the negative half is given, in mV. Runs:
+   ``flash`` at every corner on both commits (schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - th1 / th2 / th3 / th4
+        - th_error_max_mv (before)
+        - decision_ns (before)
+        - th_cm20_move_max_mv (before)
+      * - tt
+        - -439.00 / -312.05 / -187.01 / -62.40
+        - 1.50 (1.39)
+        - 1.32 (1.29)
+        - 26.9 (26.5)
+      * - ss_cold
+        - -442.05 / -314.08 / -187.87 / -62.64
+        - 4.55 (4.51)
+        - 2.47 (2.38)
+        - 36.3 (36.1)
+      * - ss_hot
+        - -440.14 / -313.07 / -187.60 / -62.60
+        - 2.64 (2.60)
+        - 1.85 (1.80)
+        - 25.3 (25.1)
+      * - ff_cold
+        - -437.01 / -310.37 / -186.00 / -62.13
+        - 2.13 (2.29)
+        - 1.00 (0.97)
+        - 29.2 (28.7)
+
+   The bench takes 4.8 to 5.7 CPU minutes a corner, about 15% more or less
+   with the load on the machine, and was never slowed by the 0.15 um bins
+   (403,389 Newton iterations at ff_cold after the change, 404,700 before).
+
+Flash bench too slow for mismatch samples
+   Symptom: ``flash`` takes about 5 CPU minutes a corner, so 30 samples
+   would take about 2.5 CPU hours. Fix: ``flash_thresholds`` keeps the
+   flash, its input network and the forced-step guide. It bisects each
+   comparator in its own cycle over a 128 mV window in ten steps (0.25 mV),
+   and lets the step grow to 5 ns outside the guided window. At tt without
+   mismatch it reads within 0.12 mV of ``flash`` in 61 s. On a mismatch
+   sample the 5 ns step gave exactly the thresholds of the 1 ns step. Runs:
+   ``flash_thresholds`` at tt, and copies of sample 10001 with both steps.
+
+Hand copies of a mismatch sample do not repeat it
+   ``signoff sim --samples N`` draws mismatch for any bench, and sample k
+   of ``--seed S`` gets the seed 10000 S + k. ``--seed`` alone leaves
+   mismatch off. A copy of a sample's run deck run by hand with ngspice
+   does not reproduce that sample: sample 10001 read th2 at -328.9 mV by
+   hand against -288.1 mV in signoff. Compare hand runs only with hand
+   runs. Runs: ``clkgen`` with ``--samples 2``, repeated, and hand copies of
+   ``flash_thresholds`` sample 10001.
+
+Flash threshold spread
+   ``make flash-mismatch`` runs ``flash_thresholds`` at tt over the 30
+   samples of seed 1 (10001 to 10030), 57 to 91 s each. The spread is large
+   against the 125 mV step, because the input pairs are kept at
+   0.42 x 1 um for the kickback entry above. Adjacent thresholds can swap
+   at about 3.5 sigma, which costs nothing because the encoder and DAC2
+   count T. The loop shapes these errors like quantization noise, and the
+   real-number model takes the sigmas to show what they cost. A 20 mV shift
+   of the input common mode moves a threshold by up to 36 mV at ss_cold,
+   the same as before the move to 0.18 um. Run: ``make flash-mismatch``
+   (schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Threshold
+        - th1
+        - th2
+        - th3
+        - th4
+        - th5
+        - th6
+        - th7
+        - th8
+      * - Mean (mV)
+        - -442.8
+        - -310.7
+        - -191.5
+        - -59.9
+        - 59.9
+        - 183.2
+        - 312.2
+        - 443.5
+      * - Sigma (mV)
+        - 25.7
+        - 20.6
+        - 23.5
+        - 20.0
+        - 22.1
+        - 17.8
+        - 30.2
+        - 34.8
 
 First integrator
 ----------------
@@ -138,6 +394,33 @@ Array bench refused by the sign-off
    at tt and 218.72 fF at ff_cold, and the spread is below 1e-8 %. Runs: the
    whole sign-off of the commit that added the list of open items, then
    ``dac_caps`` at tt and ff_cold.
+
+Magic couples met4 straps to the MIM bottom plate
+   Symptom: with a 3 um met4 strap over each row of units, the extracted
+   unit read 5.2 fF above the schematic's. Cause: Magic counts met4 over
+   the MIM plate as coupling to the bottom plate, about 0.9 fF a unit for
+   each um of strap width, although the top plate lies between them. Fix:
+   the strap is 1.2 um wide, which leaves 3.5 fF a unit (+1.4%). That is the
+   same on every unit, so Cs1 against DAC1 holds, but Cs1 against Cf1 is
+   1.4% high until Cf1 is drawn the same way. Run: ``signoff extract
+   signoff/dac_array.toml`` with both strap widths.
+
+Bottom-plate wires cross the row gaps unshielded
+   Symptom: the bottom-plate wires run under the units' own met3 and under
+   the grounded dummy ring, but each crosses the 1.28 um gap between rows
+   with no met3 above it. Cause: a met3 shield does not fit in the gap,
+   because it would need 1.2 um to each plate. Fix: no met4 lies over the
+   gaps between rows. The units of the upper rows differ by 0.095 fF (3.60
+   against 3.51 fF of wiring), and a wire's coupling to the other side is
+   0.007 fF. Run: ``dac_caps`` on the extracted array at tt.
+
+No via2 under the MIM plate
+   Symptom: Magic's rules refused via2 under the MIM plate. Fix: every
+   unit's bottom plate is widened by a 0.6 um met3 stub on one side, where
+   two via2 drop it to met2. The stub is the same on every unit. It sits
+   1.5 um either side of the unit's centre, depending on the row, so that
+   one row's wire passes under the other row's unit. Run: ``signoff run
+   signoff/dac_array.toml``.
 
 Simulation time
 ---------------
