@@ -422,6 +422,73 @@ No via2 under the MIM plate
    one row's wire passes under the other row's unit. Run: ``signoff run
    signoff/dac_array.toml``.
 
+Crossed corners
+---------------
+
+``make crossed`` runs each block's shortest bench once, outside CI, at
+four crossings of the ranges that the locked corners do not hold. It uses
+``design/crossed.toml``, which includes the project's configuration and adds
+the corners. No block failed and no bench missed a limit, so no block was
+changed. The nearest to a limit is the first integrator's output common
+mode at ff_hot_low, which ends the start-up run 14.3 mV from VCM, inside
+its 20 mV window. The figures are from the schematic with the array
+extracted, on the commit that merged the 8 um sinks, and the whole run took
+15.8 minutes on four cores (56.6 CPU minutes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, bench and figure
+     - ff_hot_low (ff, 85 C, 1.62 V)
+     - ss_cold_high (ss, -40 C, 1.98 V)
+     - ss_hot_rclow (ss, 85 C, 1.62 V, res and cap low)
+     - ff_cold_rchigh (ff, -40 C, 1.98 V, res and cap high)
+   * - tgate, ``tgate``, worst on-resistance of a 16/16 gate (Ohm)
+     - 525
+     - 433
+     - 768
+     - 297
+   * - clkgen, ``clkgen``, P2D after ENC_CLK / P1D to P2 gap (ns)
+     - 5.66 / 2.66
+     - 3.98 / 1.86
+     - 7.08 / 3.33
+     - 3.23 / 1.51
+   * - ota, bias, cmfb, ``stab1``, phase margin dm / cm, worst phase (deg)
+     - 66.3 / 75.0
+     - 68.8 / 74.2
+     - 67.2 / 75.7
+     - 67.9 / 73.3
+   * - ota, ``stab1``, sink margin at the operating point (mV)
+     - 88
+     - 146
+     - 123
+     - 116
+   * - ota2, ``stab2``, phase margin dm / cm, worst phase (deg)
+     - 83.4 / 79.6
+     - 83.9 / 79.4
+     - 84.6 / 80.3
+     - 83.2 / 78.8
+   * - dac_switch, integrator1, ``settle`` (ns, at most 200)
+     - 138.9
+     - 114.2
+     - 125.4
+     - 127.1
+   * - comparator, ladder, ``flash``, worst threshold error / decision (mV / ns)
+     - 0.96 / 1.21
+     - 1.43 / 1.66
+     - 2.05 / 1.85
+     - 3.22 / 0.99
+   * - dac_array, ``dac_caps`` (%, at most 0.3)
+     - 0.020
+     - 0.020
+     - 0.023
+     - 0.018
+   * - bias, whole modulator, ``startup`` (us, at most 50)
+     - 12.6
+     - 13.6
+     - 12.6
+     - 12.6
+
 Simulation time
 ---------------
 
