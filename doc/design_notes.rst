@@ -432,8 +432,10 @@ the corners. No block failed and no bench missed a limit, so no block was
 changed. The nearest to a limit is the first integrator's output common
 mode at ff_hot_low, which ends the start-up run 14.3 mV from VCM, inside
 its 20 mV window. The figures are from the schematic with the array
-extracted, on the commit that merged the 8 um sinks, and the whole run took
-15.8 minutes on four cores (56.6 CPU minutes).
+extracted, on the commit that merged the 8 um sinks. The run took 15.8
+minutes on four cores (56.6 CPU minutes). The ``clkgen`` bench joined the
+target after that run, and its row comes from ``signoff sim
+design/crossed.toml clkgen`` at the same four corners.
 
 .. list-table::
    :header-rows: 1

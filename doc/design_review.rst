@@ -84,6 +84,65 @@ Findings
        and ss_hot, and the +0.5 V step read 499.9 to 500.1 mV there. At
        ff_cold the loop bench did not finish, so it gave no figure. The ``encoder_cosim``
        bench checks the same invariant on the encoder alone.
+   * - R7
+     - ff_cold: the loop bench did not finish in 90 minutes and the
+       start-up bench not in 30. nfet_01v8 at L = 0.15 um and W of 0.84 um
+       or more takes 3 to 10 times the Newton iterations at ff and -40 C.
+     - Breaks CI
+     - Every such nfet_01v8 in the clock generator, the comparator's tail
+       and latch, the DAC switch gating and the select buffers is 0.18 um
+       long.
+     - ``loop`` and ``startup`` at ff_cold finish with their rows met
+       (@R7_RESULT@).
+   * - R8
+     - The model's threshold and .noise decks would run under KLU, which
+       the configuration selects, and KLU breaks .noise.
+     - Breaks CI
+     - Every model deck sets ``option sparse``.
+     - Not covered yet, because the model is not built. The ``ota_noise``
+       and ``flash`` design benches already set ``option sparse``.
+   * - R9
+     - The loop needed 35 to 43 minutes a corner, so CI with the model
+       would land near 55 to 60 minutes.
+     - Misses the plan's budget
+     - R7's fix and ``.option bypass=1`` in the loop and start-up benches,
+       checked against the step means at tt (at most 0.06 mV and 0.11% of
+       supply power moved).
+     - Each bench's CPU time at each corner and CI's wall time are in the
+       design notes (@R9_RESULT@).
+   * - R10
+     - A 0.3 um met2 stub under a met4 strap adds 0.13 to 0.23 fF, so a
+       layout fault of that kind would read 0.05 to 0.2% and pass.
+     - Breaks CI
+     - The planted layout fault draws one core unit 11.30 um wide instead
+       of 11.03 um (``tests/faults/dac_unit_width.patch``).
+     - ``signoff run signoff/dac_array.toml`` catches it by LVS: the MIM
+       area is 2.45% off against the 1% allowed (@R10_RESULT@).
+   * - R11
+     - A configuration must include the locked limits of its own name, and
+       the array's deck needs dac_switch and tgate, which are no cells of a
+       configuration that lists the array alone.
+     - Breaks CI
+     - ``signoff/dac_array.toml`` includes the locked
+       ``signoff/dac_array.limits.toml``, lists ``dac_array`` alone, and the
+       ``dac_caps`` deck includes ``spice/dac_switch.sp`` and
+       ``spice/tgate.sp`` itself.
+     - ``signoff run signoff/dac_array.toml`` in CI (@R11_RESULT@).
+   * - R12
+     - Two descriptions of the encoder written from the paper alone can
+       differ in the LFSR stage, the seed or the polarity of the odd unit,
+       and then disagree on every later cycle.
+     - Breaks CI
+     - Both descriptions follow one table of conventions.
+     - Not covered yet: the encoder bench and the model's encoder are not
+       built. ``rtl/encoder.sv`` follows the table.
+   * - R13
+     - tt: OTA1 reads 14.9 uV rms at its input from 31 Hz to 8 kHz, so
+       8.8e-10 V^2 at the modulator input against 1.5e-10 V^2 allocated.
+       The NMOS folding sinks give 59% of the noise power.
+     - Misses the stretch, degrades margin
+     - @R13_FIX@
+     - @R13_RESULT@
 
 Smaller findings
 ----------------
@@ -96,11 +155,10 @@ Smaller findings
      - Fix
      - Covered by
    * - The loop bench's 25 minutes sits close to signoff's 30-minute limit.
-     - The bench sets ``minutes = 70``. It needs 41 to 46 minutes of CPU
-       time at tt, ss_cold and ss_hot, past the plan's 25, and does not
-       finish at ff_cold, as the design notes record.
-     - The loop runs in CI at every corner. The ff_cold step rows are open
-       in ``signoff/pending``.
+     - The bench sets ``minutes = 45``. With R7 and R9's fixes it needs
+       about 24 minutes of CPU time at tt and 30 at ff_cold, as the design
+       notes record.
+     - The loop runs in CI at every corner.
    * - nfet_01v8 input pairs are off at the 0.58 V tap at ss_cold.
      - The comparator uses nfet_01v8_lvt pairs.
      - ``flash`` prints each threshold at every corner.
@@ -108,6 +166,15 @@ Smaller findings
 Open items
 ----------
 
-The summing-node kick of R1 is 15 to 38 mV past the plan's 0.1 V. Raising
-VCMI would take the same amount from the tail margin at ss_cold, which is
-121 mV. It stays open until the corners are closed.
+The summing-node kick of R1 reaches -114 mV at tt and -137 mV at ff_cold
+in ``ota_op``, 14 to 37 mV past the plan's 0.1 V, and the 8 um sinks of
+R13 made it about 12 mV deeper. Raising VCMI would take the same amount
+from the tail margin at ss_cold, which is 121 mV. The kick only
+forward-biases the n+ junctions of the top-plate switches. With the kit's
+junction currents (jss 3.75e-4 A/m^2, jsws 5.84e-11 A/m) the 16 um and
+8 um switches on a top plate pass about 1 nA together at -0.14 V and
+85 C, so the charge lost in the tens of nanoseconds of the kick is under
+0.1 fC, against the 1 fC that 0.05% of the settling step is. That is an
+estimate from the junction parameters, not a run. Every device carries its
+junction areas, so the settle and step rows at every corner include that
+current, and both pass. The kick therefore stays a note, not a row.
