@@ -1,16 +1,21 @@
 Design review
 =============
 
-The plan of mira-gauge was reviewed before any circuit was drawn. Each
-finding below was shown with a failing case worked by hand or in a short
-Python model of the loop. The table gives the fix that went into the design
-and the bench that covers it. Figures are from the schematic. Unless a cell
-names another bench (``ota_op``, ``tgate``), they come from the whole
-``signoff run`` in a clean clone of the commit that added the list of open
-items (4362b40).
+The plan of mira-gauge was reviewed before any circuit was drawn, and
+again after the first whole loop had run. Each finding below was shown with
+a failing case worked by hand, in a short Python model of the loop or in a
+run of the first cut. The table gives the fix that went into the design and
+the bench that covers it. Figures are from the schematic. Unless a cell
+names another run, the figures of R1 to R6 come from the whole ``signoff
+run`` in a clean clone of the commit that added the list of open items
+(4362b40).
 
 Findings
 --------
+
+R1 to R6 were found before any circuit was drawn. R7 to R13 were found in
+the runs of the first cut and in the plan's later sections. Their results
+come from the runs that the cells name.
 
 .. list-table::
    :header-rows: 1
@@ -92,8 +97,10 @@ Findings
      - Every such nfet_01v8 in the clock generator, the comparator's tail
        and latch, the DAC switch gating and the select buffers is 0.18 um
        long.
-     - ``loop`` and ``startup`` at ff_cold finish with their rows met
-       (@R7_RESULT@).
+     - ``loop`` and ``startup`` at ff_cold finish with their rows met:
+       -500.30, -0.06 and +500.54 mV with the SEL check at 0 in 30.0
+       minutes, and 11.1 us in 9.1 minutes (``signoff sim`` at ff_cold,
+       before the 8 um sinks of R13).
    * - R8
      - The model's threshold and .noise decks would run under KLU, which
        the configuration selects, and KLU breaks .noise.
@@ -109,7 +116,8 @@ Findings
        checked against the step means at tt (at most 0.06 mV and 0.11% of
        supply power moved).
      - Each bench's CPU time at each corner and CI's wall time are in the
-       design notes (@R9_RESULT@).
+       design notes. The loop took 24.4 minutes at tt with the option
+       against 32.2 without, and 30.0 at ff_cold.
    * - R10
      - A 0.3 um met2 stub under a met4 strap adds 0.13 to 0.23 fF, so a
        layout fault of that kind would read 0.05 to 0.2% and pass.
@@ -117,7 +125,8 @@ Findings
      - The planted layout fault draws one core unit 11.30 um wide instead
        of 11.03 um (``tests/faults/dac_unit_width.patch``).
      - ``signoff run signoff/dac_array.toml`` catches it by LVS: the MIM
-       area is 2.45% off against the 1% allowed (@R10_RESULT@).
+       area is 2.45% off against the 1% allowed, and the row reads about
+       2.3% on a schematic with that unit.
    * - R11
      - A configuration must include the locked limits of its own name, and
        the array's deck needs dac_switch and tgate, which are no cells of a
@@ -127,7 +136,9 @@ Findings
        ``signoff/dac_array.limits.toml``, lists ``dac_array`` alone, and the
        ``dac_caps`` deck includes ``spice/dac_switch.sp`` and
        ``spice/tgate.sp`` itself.
-     - ``signoff run signoff/dac_array.toml`` in CI (@R11_RESULT@).
+     - ``signoff run signoff/dac_array.toml`` in CI: DRC clean in both
+       decks, LVS matched, dac_cap_match 0.018 to 0.023% on the extracted
+       array.
    * - R12
      - Two descriptions of the encoder written from the paper alone can
        differ in the LFSR stage, the seed or the polarity of the odd unit,
@@ -141,8 +152,15 @@ Findings
        8.8e-10 V^2 at the modulator input against 1.5e-10 V^2 allocated.
        The NMOS folding sinks give 59% of the noise power.
      - Misses the stretch, degrades margin
-     - @R13_FIX@
-     - @R13_RESULT@
+     - The folding sinks (140/8 um) and the common-mode feedback sinks
+       (46.6/8 um) are longer at the same current, from 100/5.33 and
+       33.3/5.33 um. The pair keeps its area for offset.
+     - ``ota_noise``, a .noise estimate whose input referral is checked
+       against a series resistor's 4kTR on every run: 1.57e-10 V^2 at the
+       modulator input at tt before the change, 9.43e-11 at tt and
+       1.04e-10 at ss_hot after it. The bench did not reproduce the
+       finding's 14.9 uV rms and read 6.27 uV before the change, as the
+       design notes explain.
 
 Smaller findings
 ----------------
