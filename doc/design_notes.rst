@@ -491,6 +491,49 @@ design/crossed.toml clkgen`` at the same four corners.
      - 12.6
      - 12.6
 
+Whole loop with mismatch
+------------------------
+
+``make loop-mismatch`` runs the loop bench at tt with the mismatch draws of
+seed 2026, through ``design/mismatch.toml``, whose rows ask for two samples
+(a row takes no fewer). signoff also runs the loop without mismatch for the
+step rows. Every run converted, and count(SEL) followed count(T) a cycle
+later on every cycle. The offsets of the second draw stay inside the
+10 mV windows with about 9 mV to spare. Figures are from the schematic
+with the array extracted, on the commit that merged the 8 um sinks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - -0.5 V (mV)
+     - 0 V (mV)
+     - +0.5 V (mV)
+     - SEL check
+     - Supply power (uW)
+     - Analysis time (min)
+   * - No mismatch
+     - -500.00
+     - 0.00
+     - 500.30
+     - 0
+     - 432.6
+     - 21.7
+   * - Sample 20260001
+     - -500.12
+     - 0.00
+     - 500.18
+     - 0
+     - 427.1
+     - 22.2
+   * - Sample 20260002
+     - -499.22
+     - 1.14
+     - 501.20
+     - 0
+     - 430.4
+     - 32.1
+
 Simulation time
 ---------------
 
