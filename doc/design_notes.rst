@@ -597,7 +597,60 @@ Loop bench CPU time
    sharing eight cores. On 20-cycle copies at tt, 29% of the time points
    are rejected, each point takes 5.2 Newton iterations, device evaluation
    takes 75% of the time, the flash about 35%, and the encoder and its
-   bridges nothing measurable. The two entries above bring the bench
-   within 30 minutes. A run's CPU time also depends on the load of the
-   machine: the same 20-cycle copy at ff_cold took 107 s with seven other
-   runs beside it and 50 s with four, for the same number of iterations.
+   bridges nothing measurable. A run's CPU time also depends on the load of
+   the machine: the same 20-cycle copy at ff_cold took 107 s with seven
+   other runs beside it and 50 s with four, for the same number of
+   iterations.
+
+Loop bench at ff_cold past 30 minutes in CI
+   Symptom: in the CI run of commit 04c578c, with up to eight runs on the
+   eight cores, the loop bench took 29.6 minutes at tt, 30.8 at ss_cold,
+   30.1 at ss_hot and 36.5 at ff_cold, against the 30 minutes a corner
+   that the plan allows. Cause: the run is no slower in iterations than
+   the entries above measured, but every run is slower on a fully loaded
+   machine. Fix: none yet, after the 0.18 um NMOS, the bypass, a larger
+   largest time step, gear integration and xmu = 0.3 (entries above). The
+   bench's limit is 45 minutes, and the whole CI run took 40.6 minutes,
+   inside the 60 allowed. Run: ``.ci/run`` of commit 04c578c.
+
+   The table gives ngspice's analysis time of each bench in that run, in
+   minutes.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+      * - loop
+        - 29.6
+        - 30.8
+        - 30.1
+        - 36.5
+      * - startup
+        - 8.2
+        - 8.1
+        - 7.8
+        - 9.1
+      * - settle
+        - 4.2
+        - 4.4
+        - 4.3
+        - 4.5
+      * - offset, 30 samples at tt
+        - 70.5 in all, 2.4 each
+        -
+        -
+        -
+      * - stab1, stab2, dac_caps
+        - under 0.3 each
+        -
+        -
+        -
+
+   ``signoff run signoff/dac_array.toml`` took under a minute of the
+   40.6, with DRC, LVS, extraction, the four ``dac_caps`` runs and the
+   layout fault, and the fault run of the models configuration took
+   2.8 minutes.

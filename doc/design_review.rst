@@ -5,10 +5,9 @@ The plan of mira-gauge was reviewed before any circuit was drawn, and
 again after the first whole loop had run. Each finding below was shown with
 a failing case worked by hand, in a short Python model of the loop or in a
 run of the first cut. The table gives the fix that went into the design and
-the bench that covers it. Figures are from the schematic. Unless a cell
-names another run, the figures of R1 to R6 come from the whole ``signoff
-run`` in a clean clone of the commit that added the list of open items
-(4362b40).
+the bench that covers it. Figures are from the schematic with the DAC unit array extracted. Unless
+a cell names another run, they come from the ``.ci/run`` of commit 04c578c
+in a clean clone.
 
 Findings
 --------
@@ -35,11 +34,11 @@ come from the runs that the cells name.
        (``spice/bias.sp``), stiff enough to pull the summing nodes down to
        it after start-up.
      - ``stab1`` prints the tail and input-pair margins. At ss_cold the tail
-       keeps 121 mV and the sink 116 mV (OTA2: 88 mV and 109 mV). The
-       summing-node kick of the R3
-       case reaches -115 mV at tt and -138 mV at ff_cold (``ota_op``), a
-       little past the 0.1 V the plan allows. Settling and the step rows
-       are unaffected, and the kick is listed as an open item below.
+       keeps 121 mV and the sink 113 mV (OTA2: 88 mV and 109 mV). The
+       summing-node kick of the R3 case reaches -114 mV at tt and -137 mV
+       at ff_cold (``ota_op``), past the 0.1 V the plan allows. Settling
+       and the step rows are unaffected, and the kick is discussed under
+       Open items below.
    * - R2
      - ss_cold: a 0.15 um nfet_01v8_lvt has Vth of 0.62 V or more and the
        PMOS half is off, so a gate passing 0.8 V barely conducts.
@@ -58,8 +57,8 @@ come from the runs that the cells name.
        gm1 of 600 uS or more, pfet_01v8 pair of 400/1.
      - ``settle`` applies exactly that case to ``integrator1`` loaded by
        ``integrator2``, with the settled value read from a P2 held for 2.5
-       periods: 129.3 ns at tt, 134.4 ns at ss_cold, 159.9 ns at ss_hot and
-       100.9 ns at ff_cold.
+       periods: 128.2 ns at tt, 133.6 ns at ss_cold, 159.3 ns at ss_hot and
+       100.0 ns at ff_cold.
    * - R4
      - tt, 30 samples: 2 x 2.2 + 0.3 + 0.3 mV equals the 5 mV limit, so
        about one seed set in two fails.
@@ -67,8 +66,8 @@ come from the runs that the cells name.
      - 400 um^2 pfet_01v8 input devices and 533 um^2 sinks. The OTA alone
        gives 1.56 mV (``ota_op``, 30 samples).
      - ``offset`` row over 30 fixed-seed samples of the whole first
-       integrator, DAC1 and Cs1 mismatch included: mean -0.11 mV, sigma
-       1.10 mV, \|mean\| + 3 sigma = 3.42 mV.
+       integrator, DAC1 and Cs1 mismatch included: mean -0.13 mV, sigma
+       1.02 mV, \|mean\| + 3 sigma = 3.19 mV.
    * - R5
      - ss_cold, ss_hot and ff_cold with Cs1 as one plate: the edge term moves
        8 Cu1 / Cs1 by about 1.1% and the step means by about 5.4 mV.
@@ -85,9 +84,8 @@ come from the runs that the cells name.
        output feeds both DAC2 and the encoder's bridge.
      - The loop bench's post script prints ``sel_count_max_diff`` and fails
        the run unless count(SEL) equals count(T) a cycle earlier on every
-       cycle after start-up. The largest difference was 0 at tt, ss_cold
-       and ss_hot, and the +0.5 V step read 499.9 to 500.1 mV there. At
-       ff_cold the loop bench did not finish, so it gave no figure. The ``encoder_cosim``
+       cycle after start-up. The largest difference was 0 at every corner,
+       and the +0.5 V step read 500.06 to 500.66 mV. The ``encoder_cosim``
        bench checks the same invariant on the encoder alone.
    * - R7
      - ff_cold: the loop bench did not finish in 90 minutes and the
@@ -98,9 +96,8 @@ come from the runs that the cells name.
        and latch, the DAC switch gating and the select buffers is 0.18 um
        long.
      - ``loop`` and ``startup`` at ff_cold finish with their rows met:
-       -500.30, -0.06 and +500.54 mV with the SEL check at 0 in 30.0
-       minutes, and 11.1 us in 9.1 minutes (``signoff sim`` at ff_cold,
-       before the 8 um sinks of R13).
+       -500.42, -0.06 and +500.66 mV with the SEL check at 0 in 36.5
+       minutes, and 13.1 us in 9.1 minutes.
    * - R8
      - The model's threshold and .noise decks would run under KLU, which
        the configuration selects, and KLU breaks .noise.
@@ -116,8 +113,11 @@ come from the runs that the cells name.
        checked against the step means at tt (at most 0.06 mV and 0.11% of
        supply power moved).
      - Each bench's CPU time at each corner and CI's wall time are in the
-       design notes. The loop took 24.4 minutes at tt with the option
-       against 32.2 without, and 30.0 at ff_cold.
+       design notes. CI took 40.6 minutes. The loop took 29.6 to 30.8
+       minutes at tt, ss_cold and ss_hot and 36.5 at ff_cold with eight
+       runs on the eight cores, so ff_cold still misses the 30 minutes
+       allowed. With three runs beside it the loop took 24.4 minutes at tt
+       (32.2 without the option) and 30.0 at ff_cold.
    * - R10
      - A 0.3 um met2 stub under a met4 strap adds 0.13 to 0.23 fF, so a
        layout fault of that kind would read 0.05 to 0.2% and pass.
@@ -173,9 +173,8 @@ Smaller findings
      - Fix
      - Covered by
    * - The loop bench's 25 minutes sits close to signoff's 30-minute limit.
-     - The bench sets ``minutes = 45``. With R7 and R9's fixes it needs
-       about 24 minutes of CPU time at tt and 30 at ff_cold, as the design
-       notes record.
+     - The bench sets ``minutes = 45``. With R7 and R9's fixes it needed
+       29.6 to 36.5 minutes of CPU time in CI, as the design notes record.
      - The loop runs in CI at every corner.
    * - nfet_01v8 input pairs are off at the 0.58 V tap at ss_cold.
      - The comparator uses nfet_01v8_lvt pairs.
