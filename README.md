@@ -37,6 +37,8 @@ The array is drawn by `layout/dac_array.py` with klayout.db: 32 active units of 
 
 ![DAC unit array](doc/dac_array.png)
 
+The picture is drawn from the GDS by `make plot` (`layout/plot_dac_array.py`).
+
 The real-number model, the encoder's self-checking bench, its reset test and its OpenROAD flow are not built yet, so their rows are open. `signoff/pending` lists every open item with its reason, and CI prints it.
 
 Design benches that gate nothing print the figures behind the review table in `doc/design_review.rst`: `tgate` (on-resistance of each switch size), `clkgen` (phase edges, non-overlap and the time from ENC_CLK to P2D), `ota_op` (OTA margins, gain and the settling case in isolation), `ota_noise` (OTA1's in-band input-referred noise, a .noise estimate), `flash` (every threshold and the decision time), `flash_thresholds` (thresholds alone, for mismatch samples) and `encoder_cosim` (the encoder through d_cosim). Run them with `make corners BENCH=NAME`. The design notes record the crossed corners, the whole loop with mismatch and the flash threshold spread.
