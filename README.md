@@ -45,7 +45,7 @@ Design benches that gate nothing print the figures behind the review table in `d
 
 ### Simulation time
 
-ngspice's analysis time of each run in the same CI run, with up to eight runs sharing the eight cores, is given below in minutes. The loop bench needs less with the machine less loaded (24.4 minutes at tt and 30.0 at ff_cold with three runs beside it).
+ngspice's analysis time of each run in the same CI run, with up to eight runs sharing the eight cores, is given below in minutes. The loop bench needs less with the machine less loaded: `signoff sim` runs of it, with about five other runs beside them, took 24.4 minutes at tt and 30.0 at ff_cold on commit c672fba with the bypass option added.
 
 | bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
