@@ -606,9 +606,10 @@ Loop bench at ff_cold past 30 minutes in CI
    Symptom: in the CI run of commit 04c578c, with up to eight runs on the
    eight cores, the loop bench took 29.6 minutes at tt, 30.8 at ss_cold,
    30.1 at ss_hot and 36.5 at ff_cold, against the 30 minutes a corner
-   that the plan allows. Cause: the run is no slower in iterations than
-   the entries above measured, but every run is slower on a fully loaded
-   machine. Fix: none yet, after the 0.18 um NMOS, the bypass, a larger
+   that the plan allows. Cause: every run is slower on a fully loaded
+   machine, and ff_cold still costs more than the other corners. With
+   about five runs beside it the same bench took 24.4 minutes at tt and
+   30.0 at ff_cold. The iterations of the CI runs were not counted. Fix: none yet, after the 0.18 um NMOS, the bypass, a larger
    largest time step, gear integration and xmu = 0.3 (entries above). The
    bench's limit is 45 minutes, and the whole CI run took 40.6 minutes,
    inside the 60 allowed. Run: ``.ci/run`` of commit 04c578c.
