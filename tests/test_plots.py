@@ -1,0 +1,97 @@
+# Datasheet plot script tests
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPTS = ROOT / "scripts"
+CASES = ROOT / "tests" / "cases" / "spectrum"
+sys.path.insert(0, str(ROOT / "tests"))
+
+from test_loop_post import step_codes, write_samples  # noqa: E402
+
+PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
+
+
+def run(script, *arguments):
+    return subprocess.run([sys.executable, str(SCRIPTS / script), *map(str, arguments)],
+                          capture_output=True, text=True, timeout=120)
+
+
+def write_codes(path, count=4096):
+    n = np.arange(count)
+    codes = np.round(3 * np.sin(2 * np.pi * 33 * n / count)).astype(int)
+    path.write_text("\n".join(str(code) for code in codes) + "\n")
+    return path
+
+
+# Spectrum plot
+
+def test_spectrum_plot_written(tmp_path):
+    tree = write_codes(tmp_path / "tree.txt")
+    thermometer = write_codes(tmp_path / "thermometer.txt")
+    result = run("plot_spectrum.py", tmp_path / "out.png", tree, thermometer, "--title", "test")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "out.png").read_bytes().startswith(PNG_SIGNATURE)
+    assert "read 4096 codes" in result.stderr
+
+
+def test_spectrum_plot_missing_file_fails(tmp_path):
+    tree = write_codes(tmp_path / "tree.txt")
+    result = run("plot_spectrum.py", tmp_path / "out.png", tree, tmp_path / "absent.txt")
+    assert result.returncode != 0
+    assert "no code file" in result.stderr
+    assert not (tmp_path / "out.png").exists()
+
+
+def test_spectrum_plot_garbled_file_fails(tmp_path):
+    tree = write_codes(tmp_path / "tree.txt")
+    result = run("plot_spectrum.py", tmp_path / "out.png", CASES / "garbled.txt", tree)
+    assert result.returncode != 0
+    assert "cannot parse" in result.stderr
+
+
+def test_spectrum_plot_unequal_records_fail(tmp_path):
+    tree = write_codes(tmp_path / "tree.txt")
+    thermometer = write_codes(tmp_path / "thermometer.txt", count=2048)
+    result = run("plot_spectrum.py", tmp_path / "out.png", tree, thermometer)
+    assert result.returncode != 0
+    assert "4096 and 2048" in result.stderr
+
+
+# Loop code plot
+
+def test_loop_plot_written(tmp_path):
+    samples = write_samples(tmp_path, step_codes([-2, 0, 2]) + 4)
+    result = run("plot_loop_codes.py", tmp_path / "out.png", samples)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "out.png").read_bytes().startswith(PNG_SIGNATURE)
+    assert "step -0.5 V: sinc2 mean -500.00 mV" in result.stderr
+    assert "step +0.5 V: sinc2 mean 500.00 mV" in result.stderr
+
+
+def test_loop_plot_missing_file_fails(tmp_path):
+    result = run("plot_loop_codes.py", tmp_path / "out.png", tmp_path / "loop_samples.txt")
+    assert result.returncode != 0
+    assert "no sample file" in result.stderr
+
+
+def test_loop_plot_garbled_file_fails(tmp_path):
+    samples = write_samples(tmp_path, step_codes([-2, 0, 2]) + 4)
+    lines = samples.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    samples.write_text("\n".join(lines) + "\n")
+    result = run("plot_loop_codes.py", tmp_path / "out.png", samples)
+    assert result.returncode != 0
+    assert "cannot parse" in result.stderr
+    assert not (tmp_path / "out.png").exists()
+
+
+def test_loop_plot_short_run_fails(tmp_path):
+    samples = write_samples(tmp_path, step_codes([-2, 0, 2], cycles=400) + 4)
+    result = run("plot_loop_codes.py", tmp_path / "out.png", samples)
+    assert result.returncode != 0
+    assert "found 400 rising edges" in result.stderr
