@@ -191,6 +191,18 @@ echo "dac_dev_pct = $&dac_dev"
 echo "cs1_dev_pct = $&cs1_dev"
 echo "max_dev_pct = $&dev"
 
+* every unit, for the model
+foreach plate p n
+  foreach k 1 2 3 4 5 6 7 8
+    let unit_ff = 1e15*c{$plate}{$k}
+    echo "c{$plate}{$k}_ff = $&unit_ff"
+  end
+end
+let unit_ff = 1e15*csp
+echo "csp_ff = $&unit_ff"
+let unit_ff = 1e15*csn
+echo "csn_ff = $&unit_ff"
+
 * report the analysis time
 rusage time
 .endc

@@ -14,25 +14,8 @@ Rrefn vrefn_source vrefn 10
 Vlatch latch_source 0 PULSE(0 {vdd} {per/2} 2n 2n {per/2-2n} {per})
 Rlatch latch_source latch 100
 
-* test value of each cycle
-Vx1 x1 0 0
-Vx2 x2 0 0
-Vx3 x3 0 0
-Vx4 x4 0 0
-Vx5 x5 0 0
-Vx6 x6 0 0
-Vx7 x7 0 0
-Vx8 x8 0 0
-
-* one window a cycle, cycle 0 left at zero to settle the latches
-Vw1 w1 0 PULSE(0 1 {1*per+5n} 5n 5n {per-15n} {100*per})
-Vw2 w2 0 PULSE(0 1 {2*per+5n} 5n 5n {per-15n} {100*per})
-Vw3 w3 0 PULSE(0 1 {3*per+5n} 5n 5n {per-15n} {100*per})
-Vw4 w4 0 PULSE(0 1 {4*per+5n} 5n 5n {per-15n} {100*per})
-Vw5 w5 0 PULSE(0 1 {5*per+5n} 5n 5n {per-15n} {100*per})
-Vw6 w6 0 PULSE(0 1 {6*per+5n} 5n 5n {per-15n} {100*per})
-Vw7 w7 0 PULSE(0 1 {7*per+5n} 5n 5n {per-15n} {100*per})
-Vw8 w8 0 PULSE(0 1 {8*per+5n} 5n 5n {per-15n} {100*per})
+* one slow ramp from -0.5 V to +0.5 V, 4 mV a cycle after a cycle to settle
+Vramp diff 0 PWL(0 -0.5 {per} -0.5 {per + 250*per} 0.5)
 
 * force short steps through each decision
 * The default step control strides over the regeneration and misjudges decisions by tens
@@ -51,8 +34,6 @@ Vguide guide 0 PWL(0 0 {per/2-1n} 0
 Rguide guide 0 1meg
 
 * differential input around VCM
-Bdiff diff 0 V = v(x1)*v(w1) + v(x2)*v(w2) + v(x3)*v(w3) + v(x4)*v(w4)
-+ + v(x5)*v(w5) + v(x6)*v(w6) + v(x7)*v(w7) + v(x8)*v(w8)
 Binp inp_source 0 V = {vcm} + v(diff)/2
 Binn inn_source 0 V = {vcm} - v(diff)/2
 
@@ -80,63 +61,37 @@ option sparse
 let per = 488.28125e-9
 save latch vdd t1 t2 t3 t4 t5 t6 t7 t8
 
-* bisect all eight thresholds at once, comparator k in cycle k
-* The window of 128 mV either side holds a mismatch of several sigma, and ten
-* steps leave 0.25 mV.
-let ideal = vector(9)
-let low = vector(9)
-let high = vector(9)
-let threshold = vector(9)
-foreach k 1 2 3 4 5 6 7 8
-  let ideal[$k] = (2*$k - 9)*62.5e-3
-  let low[$k] = ideal[$k] - 128e-3
-  let high[$k] = ideal[$k] + 128e-3
-end
+* decision cycle of each comparator on the ramp
+* Comparator k decides at the latch edge j*per + per/2 on which its output
+* rises, so its threshold lies between the ramp at that edge and one period
+* earlier, and the midpoint is read with 2 mV resolution.
+let stop = 252*per
+tran 1n $&stop 0 5n
+let half = v(vdd)[0]/2
 let missing = 0
-let step = 0
-while step < 10
-  foreach k 1 2 3 4 5 6 7 8
-    let value = (low[$k] + high[$k])/2
-    alter vx$k dc = $&value
-  end
-
-  * A 5 ns step outside the guided window gives the same thresholds as the
-  * 1 ns of the flash bench in half the time.
-  tran 1n 4.4e-6 0 5n
-  let half = v(vdd)[0]/2
-  foreach k 1 2 3 4 5 6 7 8
-    let sample = ($k + 0.5)*per + 200e-9
-    let tk = -1
-    meas tran tk find v(t$k) at=$&sample
-    if tk < -0.5
-      let missing = missing + 1
-    end
-    let value = (low[$k] + high[$k])/2
-    if tk > half
-      let high[$k] = value
-    else
-      let low[$k] = value
-    end
-  end
-  let step = step + 1
-end
-
-* print thresholds and the largest error
-* A threshold at the edge of its window lies outside it, so it counts as missing.
 let worst = 0
 foreach k 1 2 3 4 5 6 7 8
-  let threshold[$k] = (low[$k] + high[$k])/2
-  let error = abs(threshold[$k] - ideal[$k])*1000
-  if error > worst
-    let worst = error
-  end
-  if error > 127.5
+  let ideal = (2*$k - 9)*62.5e-3
+  let tk = -1
+  meas tran tk when v(t$k)=$&half rise=1
+  if tk < 0
     let missing = missing + 1
+    echo "flash_thresholds: comparator $k never decided high"
+  else
+    let edge = floor((tk - per/2)/per)*per + per/2
+    let threshold = -0.5 + 4e-3*(edge - per)/per - 2e-3
+    let error = abs(threshold - ideal)*1000
+    if error > worst
+      let worst = error
+    end
+    let millivolts = threshold*1000
+    echo "th$k{_mv} = $&millivolts"
   end
-  let millivolts = threshold[$k]*1000
-  echo "th$k{_mv} = $&millivolts"
 end
 echo "th_error_max_mv = $&worst"
 echo "missing_samples = $&missing"
+
+* report the analysis time
+rusage time
 .endc
 .end

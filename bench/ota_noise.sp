@@ -182,5 +182,17 @@ if keyed > 0
 else
   echo "ota_noise: no density found with the key resistor"
 end
+
+* density table and sampled total for the model
+* The total output noise over the closed-loop band, referred back through the
+* low-frequency gain, estimates what the integrator holds when its phase ends.
+alter rkey 1m
+noise v(outp, outn) vn dec 10 31.25 1G 1
+setplot noise7
+wrdata ota1_density.txt inoise_spectrum
+let gain_squared = (onoise_spectrum[0]/inoise_spectrum[0])^2
+setplot noise8
+let sampled_in_v2 = onoise_total^2/noise7.gain_squared
+echo "sampled_in_v2 = $&sampled_in_v2"
 .endc
 .end

@@ -69,6 +69,15 @@ let stepv = vf - v0
 echo "step_v = $&stepv"
 echo "settle_time_ns = $&settle"
 
+* error left when a normal P2 would end, for the model
+meas tran p2_width trig v(p2) val=$&half rise=1 td=14300n targ v(p2) val=$&half fall=1 td=14300n
+let tend = tp2 + p2_width
+meas tran vend find vd at=$&tend
+let settle_error_ppm = 1e6*abs(vend - vf)/abs(stepv)
+let p2_width_ns = 1e9*p2_width
+echo "p2_width_ns = $&p2_width_ns"
+echo "settle_error_ppm = $&settle_error_ppm"
+
 * report the analysis time
 rusage time
 .endc

@@ -1,0 +1,424 @@
+#!/usr/bin/env python3
+# Model bench
+
+import argparse
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop_post  # noqa: E402
+import spectrum  # noqa: E402
+
+MODEL = "build/model/modulator"
+SAMPLE_RATE = spectrum.SAMPLE_RATE
+BAND = spectrum.BAND
+COUNT = 65536
+WARMUP = 1024
+AMPLITUDE = 10 ** (-2 / 20)
+BOLTZMANN = 1.380649e-23
+KTC_TOLERANCE = 0.05
+
+# Named seeds
+NOISE_SEED = 2612
+STEP_NOISE_SEED = 2613
+MISMATCH_SEEDS = {f"mismatch{k:02d}": 7000 + k for k in range(1, 21)}
+MISMATCH_SIGMA = 0.01 / 3
+
+# Summing-node capacitance besides the switched capacitors, a side
+# It only scales the tiny pole error, so estimates serve: OTA1's input pair
+# is about 2 pF of gate, OTA2's about a quarter of that.
+INPUT_CAP = {"stab1": 2e-12, "stab2": 0.5e-12}
+
+# Decks run at the corner, each through the kit header and the cells
+DECKS = {
+    "stab1": "bench/stab1.sp",
+    "stab2": "bench/stab2.sp",
+    "settle": "bench/settle.sp",
+    "flash": "bench/flash_thresholds.sp",
+    "caps": "bench/dac_caps.sp",
+    "noise": "bench/ota_noise.sp",
+    "ktc": "bench/ktc_noise.sp",
+}
+PARENTS = ("spice/integrator1.sp", "spice/integrator2.sp")
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+class BenchError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"model_bench: {message}", file=sys.stderr, flush=True)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def compose(deck, header, netlist, target):
+    # Drop the deck's own copies of the cells, and select the sparse solver
+    # KLU, which the configuration selects, breaks .noise and slows the flash.
+    with open(netlist) as handle:
+        cells = set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.M | re.I))
+    with open(deck) as handle:
+        lines = handle.read().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match:
+            if os.path.splitext(os.path.basename(match.group(1)))[0] in cells:
+                continue
+            line = f".include {os.path.abspath(match.group(1))}"
+        body.append(line)
+        if line.strip().lower() == ".control":
+            body += ["option sparse", "set num_threads=1"]
+    if ".control" not in [line.strip().lower() for line in body]:
+        raise BenchError(f"{deck} has no .control section")
+    with open(target, "w") as handle:
+        handle.write("\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n")
+
+
+def parent_caps_deck(target):
+    # Measure every MIM capacitor of the integrators as it is written there
+    lines = ["integrator capacitors"]
+    names = []
+    for path in PARENTS:
+        block = os.path.splitext(os.path.basename(path))[0]
+        with open(path) as handle:
+            for line in handle:
+                fields = line.split()
+                if len(fields) > 3 and fields[3] == MIM and fields[0].upper().startswith("X"):
+                    name = f"{block}_{fields[0].lower()}"
+                    lines.append(f"V{name} d_{name} 0 dc 0 ac 1")
+                    lines.append(f"X{name} d_{name} 0 {MIM} {' '.join(fields[4:])}")
+                    names.append(name)
+    if not names:
+        raise BenchError("no MIM capacitors found in the integrators")
+    lines += [".control", "ac lin 1 100k 100k"]
+    for name in names:
+        lines.append(f"let c = 1e15*mag(i(V{name}))/(2*pi*100k)")
+        lines.append(f'echo "{name}_ff = $&c"')
+    lines += [".endc", ".end"]
+    with open(target, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def run_deck(name, deck, folder, header, netlist):
+    path = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    if deck is None:
+        parent_caps_deck(path)
+        with open(path) as handle:
+            text = handle.read().splitlines()
+        text.insert(1, f".include {netlist}")
+        text.insert(1, f".include {header}")
+        with open(path, "w") as handle:
+            handle.write("\n".join(text) + "\n")
+    else:
+        compose(deck, header, netlist, path)
+    progress(f"running {name}")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    errors = [line for line in text.splitlines() if re.match(r"\s*Error", line)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice failed ({result.returncode}): {' '.join(errors[:3])}")
+
+    # Collect every printed figure, in order
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"^([a-z][a-z0-9_]*) = (\S+)\s*$", line.strip(), re.I)
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                continue
+            figures.setdefault(match.group(1).lower(), []).append(value)
+    return figures
+
+
+def first(figures, deck, name):
+    values = figures[deck].get(name)
+    if not values or not math.isfinite(values[0]):
+        raise BenchError(f"{deck} printed no {name}")
+    return values[0]
+
+
+def integrator(loop_gain_db, sampling, dac, feedback, input_cap):
+    # Finite gain: p = 1 - (Cs + Cd)/((T0 + 1) Ctot), c = (Cs/Cf) T0/(T0 + 1)
+    loop_gain = 10 ** (loop_gain_db / 20)
+    total = feedback + sampling + dac + input_cap
+    pole = 1 - (sampling + dac) / ((loop_gain + 1) * total)
+    coefficient = sampling / feedback * loop_gain / (loop_gain + 1)
+    return pole, coefficient
+
+
+def characterise(folder, header, netlist):
+    figures = {name: run_deck(name, deck, folder, header, netlist) for name, deck in DECKS.items()}
+    figures["parents"] = run_deck("parents", None, folder, header, netlist)
+    femto = 1e-15
+
+    # Capacitors
+    cs1 = 8 * femto * (first(figures, "caps", "csp_ff") + first(figures, "caps", "csn_ff")) / 2
+    units1 = [femto * (first(figures, "caps", f"cp{k}_ff") + first(figures, "caps", f"cn{k}_ff"))
+              for k in range(1, 9)]
+    cf1 = femto * (first(figures, "parents", "integrator1_xcfp_ff")
+                   + first(figures, "parents", "integrator1_xcfn_ff")) / 2
+    cs2 = femto * (first(figures, "parents", "integrator2_xcsp_ff")
+                   + first(figures, "parents", "integrator2_xcsn_ff")) / 2
+    cf2 = femto * (first(figures, "parents", "integrator2_xcfp_ff")
+                   + first(figures, "parents", "integrator2_xcfn_ff")) / 2
+    units2 = [femto * (first(figures, "parents", f"integrator2_xdp{k}_ff")
+                       + first(figures, "parents", f"integrator2_xdn{k}_ff")) for k in range(1, 9)]
+
+    # Integrators
+    pole1, coefficient1 = integrator(first(figures, "stab1", "t0_dm_db"), cs1, sum(units1) / 2,
+                                     cf1, INPUT_CAP["stab1"])
+    pole2, coefficient2 = integrator(first(figures, "stab2", "t0_dm_db"), cs2, sum(units2) / 2,
+                                     cf2, INPUT_CAP["stab2"])
+    settling1 = 1e-6 * first(figures, "settle", "settle_error_ppm")
+    phase = 1e-9 * first(figures, "settle", "p2_width_ns")
+    crossover2 = 1e6 * first(figures, "stab2", "ugf_dm_mhz")
+    settling2 = math.exp(-2 * math.pi * crossover2 * phase)
+
+    # Thresholds
+    thresholds = [1e-3 * first(figures, "flash", f"th{k}_mv") for k in range(1, 9)]
+    if first(figures, "flash", "missing_samples") != 0:
+        raise BenchError("the flash ramp missed a decision")
+
+    # Known answer of the noise analysis
+    kelvin = first(figures, "ktc", "kelvin")
+    ktc = first(figures, "ktc", "ktc_v2")
+    expected = 2 * BOLTZMANN * kelvin / cs1
+    ktc_error = ktc / expected - 1
+    progress(f"kT/C check: {ktc:.4g} V^2 against 2kT/Cs1 = {expected:.4g} V^2 ({100 * ktc_error:+.2f}%)")
+    if abs(ktc_error) > KTC_TOLERANCE:
+        raise BenchError(f"the noise analysis misses 2kT/Cs1 by {100 * ktc_error:+.1f}%")
+
+    # OTA1 density, with the sampled wideband part folded flat below fs/2
+    table = np.loadtxt(os.path.join(folder, "ota1_density.txt"), ndmin=2)
+    if table.shape[1] < 2 or len(table) < 10:
+        raise BenchError("ota1_density.txt is not a density table")
+    frequency, density = table[:, 0], table[:, 1] ** 2
+    inside = frequency <= SAMPLE_RATE / 2
+    baseband = np.trapezoid(density[inside], frequency[inside])
+    folded = max(0.0, first(figures, "noise", "sampled_in_v2") - baseband)
+    ota1_psd = 4 * (density + folded / (SAMPLE_RATE / 2))
+
+    parameters = {
+        "pole1": pole1, "coefficient1": coefficient1, "settling1": settling1,
+        "pole2": pole2, "coefficient2": coefficient2, "settling2": settling2,
+        "reference": float(environment("SIGNOFF_VREFP")) - float(environment("SIGNOFF_VREFN")),
+        "weights1": [unit / cs1 for unit in units1],
+        "weights2": [unit / cs2 for unit in units2],
+        "thresholds": thresholds,
+    }
+    noise = {
+        "ktc_variance": 4 * ktc,
+        "second_variance": 8 * BOLTZMANN * kelvin / cs2,
+        "frequency": frequency,
+        "ota1_psd": ota1_psd,
+    }
+    report = {
+        "ota1_loop_gain_db": first(figures, "stab1", "t0_dm_db"),
+        "ota1_crossover_mhz": first(figures, "stab1", "ugf_dm_mhz"),
+        "ota2_loop_gain_db": first(figures, "stab2", "t0_dm_db"),
+        "ota2_crossover_mhz": crossover2 * 1e-6,
+        "settle_error_ppm": settling1 * 1e6,
+        "pole1_error_ppm": (1 - pole1) * 1e6,
+        "pole2_error_ppm": (1 - pole2) * 1e6,
+        "c1": coefficient1,
+        "c2": coefficient2,
+        "cs1_pf": cs1 * 1e12,
+        "cf1_pf": cf1 * 1e12,
+        "dac1_spread_pct": 100 * (max(units1) - min(units1)) / np.mean(units1),
+        "threshold_error_max_mv": 1e3 * max(abs(t - (2 * k - 7) * 0.0625) for k, t in enumerate(thresholds)),
+        "ktc_error_pct": 100 * ktc_error,
+        "ktc_switch_ratio": first(figures, "ktc", "ktc_switches_v2") / ktc,
+    }
+    return parameters, noise, report
+
+
+def ideal_parameters():
+    return {
+        "pole1": 1.0, "coefficient1": 0.25, "settling1": 0.0,
+        "pole2": 1.0, "coefficient2": 2.0, "settling2": 0.0,
+        "reference": 1.0,
+        "weights1": [0.25] * 8,
+        "weights2": [0.125] * 8,
+        "thresholds": [(2 * k - 7) * 0.0625 for k in range(8)],
+    }
+
+
+def noise_terms(noise, coefficient1):
+    # In-band power of each source at the modulator input
+    frequency = noise["frequency"]
+    inside = (frequency >= SAMPLE_RATE / COUNT) & (frequency <= BAND)
+    ktc = noise["ktc_variance"] * BAND / (SAMPLE_RATE / 2)
+    ota1 = np.trapezoid(noise["ota1_psd"][inside], frequency[inside])
+    grid = np.linspace(0, BAND, 2001)
+    shaping = (2 * np.sin(np.pi * grid / SAMPLE_RATE)) ** 2
+    rest = noise["second_variance"] / (SAMPLE_RATE / 2) * np.trapezoid(shaping, grid) / coefficient1 ** 2
+    return ktc, ota1, rest
+
+
+def noise_samples(noise, count, seed):
+    if noise is None:
+        return np.zeros(count), np.zeros(count)
+    first_input = spectrum.white_noise(noise["ktc_variance"], count, seed)
+    first_input += spectrum.shaped_noise(noise["frequency"], noise["ota1_psd"], count, SAMPLE_RATE, seed + 1)
+    second_input = spectrum.white_noise(noise["second_variance"], count, seed + 2)
+    return first_input, second_input
+
+
+def run_model(folder, name, parameters, signal, noise_pair, thermometer):
+    input_path = os.path.join(folder, f"{name}.in")
+    codes_path = os.path.join(folder, f"{name}.codes")
+    np.savetxt(input_path, np.column_stack([signal + noise_pair[0], noise_pair[1]]), fmt="%.9e")
+    arguments = [os.path.abspath(MODEL)]
+    for key in ("pole1", "coefficient1", "settling1", "pole2", "coefficient2", "settling2", "reference"):
+        arguments.append(f"+{key}={parameters[key]:.12e}")
+    for k in range(8):
+        arguments.append(f"+weight1_{k}={parameters['weights1'][k]:.12e}")
+        arguments.append(f"+weight2_{k}={parameters['weights2'][k]:.12e}")
+        arguments.append(f"+threshold{k}={parameters['thresholds'][k]:.12e}")
+    arguments += [f"+thermometer={int(thermometer)}", f"+samples={len(signal)}",
+                  f"+input={input_path}", f"+codes={codes_path}"]
+    result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0 or "$finish" not in result.stdout + result.stderr:
+        raise BenchError(f"model run {name} failed: {(result.stdout + result.stderr)[-400:]}")
+    os.remove(input_path)
+    swings = dict(re.findall(r"^(swing\d_v) = (\S+)", result.stdout, re.M))
+    return spectrum.read_codes(codes_path, expect=len(signal)), swings
+
+
+def sine_record(parameters, noise, folder, name, weights1=None, thermometer=False):
+    count = COUNT + WARMUP
+    signal_bin = spectrum.coherent_bin(spectrum.FREQUENCY, COUNT, SAMPLE_RATE)
+    index = np.arange(count)
+    signal = AMPLITUDE * np.sin(2 * np.pi * signal_bin * index / COUNT)
+    run = dict(parameters)
+    if weights1 is not None:
+        run["weights1"] = weights1
+    codes, swings = run_model(folder, name, run, signal, noise_samples(noise, count, NOISE_SEED),
+                              thermometer)
+    return codes[WARMUP:], signal_bin, swings
+
+
+def step_means(parameters, noise, folder, levels):
+    # The transistor loop bench's sequence: 16 cycles, then 144 a step
+    count = loop_post.CYCLES
+    signal = np.empty(count)
+    for step, volts in enumerate(levels):
+        start = 0 if step == 0 else loop_post.STARTUP_CYCLES + loop_post.STEP_CYCLES * step
+        signal[start:] = volts
+    codes, _ = run_model(folder, "steps", parameters, signal,
+                         noise_samples(noise, count, STEP_NOISE_SEED), False)
+    means = []
+    for step in range(len(levels)):
+        begin = loop_post.STARTUP_CYCLES + loop_post.STEP_CYCLES * step + loop_post.SETTLE_CYCLES
+        means.append(loop_post.weighted_mean_mv(codes[begin:begin + loop_post.WINDOW]))
+    return means
+
+
+def main():
+    parser = argparse.ArgumentParser(description="characterise the corner and run the model")
+    parser.add_argument("--ideal", action="store_true",
+                        help="infinite gain, no mismatch, no noise; no decks are run")
+    parser.add_argument("--steps", default="-0.5,0,0.5", help="input levels of the step run (V)")
+    options = parser.parse_args()
+    try:
+        folder = os.path.abspath(os.environ.get("SIGNOFF_DIR") or "build/model/run")
+        os.makedirs(folder, exist_ok=True)
+        if not os.access(MODEL, os.X_OK):
+            raise BenchError(f"{MODEL} is not built (make model)")
+        levels = [float(value) for value in options.steps.split(",")]
+        if len(levels) != 3:
+            raise BenchError("--steps needs three levels")
+
+        # Characterise the blocks
+        figures = []
+        if options.ideal:
+            parameters, noise = ideal_parameters(), None
+            progress("ideal parameters: infinite gain, no mismatch, no noise")
+        else:
+            header = environment("SIGNOFF_HEADER")
+            netlist = environment("SIGNOFF_NETLIST")
+            parameters, noise, report = characterise(folder, header, netlist)
+            figures += list(report.items())
+            ktc, ota1, rest = noise_terms(noise, parameters["coefficient1"])
+            figures += [("noise_ktc_v2", ktc), ("noise_ota1_v2", ota1), ("noise_rest_v2", rest)]
+            progress("noise terms are estimates from .noise runs, because ngspice has no "
+                     "periodic noise analysis")
+
+        # Run the nominal record
+        band = spectrum.band_bins(COUNT)
+        codes, signal_bin, swings = sine_record(parameters, noise, folder, "nominal")
+        figures += [("signal_dbfs", spectrum.signal_dbfs(codes, signal_bin)),
+                    ("sndr_db", spectrum.sndr_db(codes, signal_bin, band)),
+                    ("sfdr_db", spectrum.sfdr_db(codes, signal_bin, band))]
+        figures += [(key, float(value)) for key, value in sorted(swings.items())]
+        progress(f"nominal record: SNDR {figures[-4][1]:.2f} dB")
+
+        # Run each mismatch seed with the tree and the thermometer encoder
+        if not options.ideal:
+            tree, thermometer = {}, {}
+            for name, seed in MISMATCH_SEEDS.items():
+                errors = np.random.default_rng(seed).normal(0.0, MISMATCH_SIGMA, 8)
+                weights = [w * (1 + e) for w, e in zip(parameters["weights1"], errors)]
+                codes, _, _ = sine_record(parameters, noise, folder, f"{name}_tree", weights)
+                tree[name] = spectrum.sfdr_db(codes, signal_bin, band)
+                codes, _, _ = sine_record(parameters, noise, folder, f"{name}_thermometer",
+                                          weights, thermometer=True)
+                thermometer[name] = spectrum.sfdr_db(codes, signal_bin, band)
+                progress(f"{name} (seed {seed}): SFDR {tree[name]:.1f} dB tree, "
+                         f"{thermometer[name]:.1f} dB thermometer")
+            worst_tree = spectrum.worst_of(tree)
+            worst_thermometer = spectrum.worst_of(thermometer)
+            figures += [("sfdr_mismatch_db", worst_tree[1]),
+                        ("sfdr_mismatch_seed", MISMATCH_SEEDS[worst_tree[0]]),
+                        ("sfdr_thermometer_db", worst_thermometer[1]),
+                        ("sfdr_thermometer_seed", MISMATCH_SEEDS[worst_thermometer[0]])]
+
+            # Keep the worst records for the plots, drop the rest
+            shutil.copy(os.path.join(folder, f"{worst_thermometer[0]}_tree.codes"),
+                        os.path.join(folder, "worst_tree.codes"))
+            shutil.copy(os.path.join(folder, f"{worst_thermometer[0]}_thermometer.codes"),
+                        os.path.join(folder, "worst_thermometer.codes"))
+            for name in MISMATCH_SEEDS:
+                for encoder in ("tree", "thermometer"):
+                    os.remove(os.path.join(folder, f"{name}_{encoder}.codes"))
+
+        # Run the transistor bench's step sequence
+        means = step_means(parameters, noise, folder, levels)
+        names = ["mean_m500_mv", "mean_0_mv", "mean_p500_mv"]
+        if levels != [-0.5, 0.0, 0.5]:
+            names = [f"mean_step{k}_mv" for k in range(1, 4)]
+        figures += list(zip(names, means))
+    except (BenchError, spectrum.SpectrumError, OSError, ValueError, KeyError) as error:
+        print(f"model_bench: FAILED: {error}", file=sys.stderr)
+        return 1
+
+    # Print figures and the CPU time
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    minutes = sum(item.ru_utime + item.ru_stime for item in usage) / 60
+    figures.append(("model_cpu_min", minutes))
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
