@@ -22,8 +22,8 @@ $(PYTHON_STAMP): requirements.txt
 include rtl/build.mk
 include layout/build.mk
 
-# Run the encoder test in Icarus and the Python tests
-test: python encoder encoder-test
+# Run the encoder tests and benches in Icarus and the Python tests
+test: python encoder encoder-test encoder-tb encoder-reset
 	$(PYTHON) -m pytest -q tests
 
 # Run the whole modulator at one corner

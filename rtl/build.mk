@@ -4,7 +4,7 @@ ENCODER_SOURCES := rtl/encoder_cosim.sv rtl/encoder.sv rtl/switching_block.sv
 ENCODER_BUILD := build/encoder
 ENCODER_COSIM := $(ENCODER_BUILD)/encoder_cosim.so
 
-.PHONY: encoder encoder-test
+.PHONY: encoder encoder-test encoder-tb encoder-reset
 
 encoder: $(ENCODER_COSIM)
 
@@ -28,3 +28,20 @@ encoder-test: rtl/encoder_test.sv rtl/encoder.sv rtl/switching_block.sv
 	mkdir -p $(ENCODER_BUILD)
 	iverilog -g2012 -Wall -o $(ENCODER_BUILD)/encoder_test.vvp $^
 	vvp -n $(ENCODER_BUILD)/encoder_test.vvp
+
+# Compare the encoder with the model encoder
+# The bench ends normally when the two disagree, so that signoff reads its
+# failure count, and the count is checked here.
+encoder-tb:
+	mkdir -p $(ENCODER_BUILD)
+	iverilog -g2012 -Wall -o $(ENCODER_BUILD)/encoder_tb.vvp -f bench/encoder_tb.f
+	vvp -n $(ENCODER_BUILD)/encoder_tb.vvp | tee $(ENCODER_BUILD)/encoder_tb.log
+	grep -qx 'encoder_tb: done' $(ENCODER_BUILD)/encoder_tb.log
+	grep -qx 'failures = 0' $(ENCODER_BUILD)/encoder_tb.log
+
+# Check the outputs under reset
+encoder-reset:
+	mkdir -p $(ENCODER_BUILD)
+	iverilog -g2012 -Wall -o $(ENCODER_BUILD)/encoder_reset.vvp -f bench/encoder_reset.f
+	vvp -n $(ENCODER_BUILD)/encoder_reset.vvp | tee $(ENCODER_BUILD)/encoder_reset.log
+	grep -qx 'unknown_outputs = 0' $(ENCODER_BUILD)/encoder_reset.log

@@ -1,0 +1,5 @@
++timescale+1ns/1fs
+bench/encoder_tb.sv
+model/encoder.sv
+rtl/encoder.sv
+rtl/switching_block.sv
