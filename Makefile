@@ -5,9 +5,9 @@ CORNERS := tt ss_cold ss_hot ff_cold
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all python test loop sim corners crossed loop-mismatch flash-mismatch signoff lock clean
+.PHONY: all python test loop sim corners crossed loop-mismatch between flash-mismatch signoff lock clean
 
-all: python encoder gds
+all: python encoder model gds
 
 # Install the Python packages that the scripts and tests import
 PYTHON_STAMP := build/python-packages.stamp
@@ -21,9 +21,10 @@ $(PYTHON_STAMP): requirements.txt
 
 include rtl/build.mk
 include layout/build.mk
+include model/build.mk
 
 # Run the encoder tests and benches in Icarus and the Python tests
-test: python encoder encoder-test encoder-tb encoder-reset
+test: python encoder model encoder-test encoder-tb encoder-reset
 	$(PYTHON) -m pytest -q tests
 
 # Run the whole modulator at one corner
@@ -52,6 +53,15 @@ LOOP_MISMATCH_SEED := 2026
 loop-mismatch: all
 	signoff sim design/mismatch.toml loop --corner tt --samples 2 \
 		--seed $(LOOP_MISMATCH_SEED) -j 2 --out build/loop-mismatch
+
+# Run the loop and the model at tt with the last step between levels, outside CI
+# The deck is bench/loop.sp with the +0.5 V step moved to +0.31 V.
+BETWEEN_OUT := build/between
+between: all
+	mkdir -p $(BETWEEN_OUT)
+	sed -e '/^Vip /s/ 1.05)/ 0.955)/' -e '/^Vin /s/ 0.55)/ 0.645)/' bench/loop.sp > $(BETWEEN_OUT)/loop.sp
+	grep -q '0.955)' $(BETWEEN_OUT)/loop.sp && grep -q '0.645)' $(BETWEEN_OUT)/loop.sp
+	signoff sim design/between.toml loop_between model_between --corner tt -j 2 --out $(BETWEEN_OUT)/sim
 
 # Flash thresholds over mismatch samples at tt, two runs at a time
 # Seed 1 gives the samples seeds 10001 to 10030.

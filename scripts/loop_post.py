@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Loop bench codes and means
 
+import argparse
 import math
 import os
 import sys
@@ -87,7 +88,7 @@ def weighted_mean_mv(codes):
     return LSB_MV * float(np.sum(weights * codes)) / float(np.sum(weights))
 
 
-def analyse(path, vdd):
+def analyse(path, vdd, steps=STEPS):
     threshold = vdd / 2
     samples = read_samples(path)
     progress(f"read {len(samples['time'])} rows from {path}")
@@ -108,7 +109,7 @@ def analyse(path, vdd):
 
     # Average each input step
     figures = []
-    for step, (name, volts) in enumerate(STEPS):
+    for step, (name, volts) in enumerate(steps):
         first = STARTUP_CYCLES + STEP_CYCLES * step + SETTLE_CYCLES
         mean = weighted_mean_mv(codes[first:first + WINDOW])
         progress(f"step {volts:+.1f} V: cycles {first} to {first + WINDOW - 1}")
@@ -121,8 +122,22 @@ def analyse(path, vdd):
     return figures, difference
 
 
-def main():
+def step_table(text):
+    # Name the means by step number when the levels are not the standard ones
+    if text is None:
+        return STEPS
+    levels = [float(value) for value in text.split(",")]
+    if len(levels) != len(STEPS):
+        raise PostError(f"--levels needs {len(STEPS)} values, got '{text}'")
+    return tuple((f"mean_step{k + 1}_mv", volts) for k, volts in enumerate(levels))
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="loop bench means and SEL check")
+    parser.add_argument("--levels", help="input of each step in volts, as -0.5,0,0.31")
+    options = parser.parse_args(arguments)
     try:
+        steps = step_table(options.levels)
         vdd_text = os.environ.get("SIGNOFF_VDD")
         if vdd_text is None:
             raise PostError("SIGNOFF_VDD is not set")
@@ -132,7 +147,7 @@ def main():
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise PostError("SIGNOFF_DIR is not set")
-        figures, difference = analyse(os.path.join(folder, "loop_samples.txt"), vdd)
+        figures, difference = analyse(os.path.join(folder, "loop_samples.txt"), vdd, steps)
     except (PostError, ValueError) as error:
         print(f"loop_post: FAILED: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,6 @@ import math
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 
@@ -393,10 +392,9 @@ def main():
                         ("sfdr_thermometer_seed", MISMATCH_SEEDS[worst_thermometer[0]])]
 
             # Keep the worst records for the plots, drop the rest
-            shutil.copy(os.path.join(folder, f"{worst_thermometer[0]}_tree.codes"),
-                        os.path.join(folder, "worst_tree.codes"))
-            shutil.copy(os.path.join(folder, f"{worst_thermometer[0]}_thermometer.codes"),
-                        os.path.join(folder, "worst_thermometer.codes"))
+            for encoder in ("tree", "thermometer"):
+                codes = spectrum.read_codes(os.path.join(folder, f"{worst_thermometer[0]}_{encoder}.codes"))
+                np.savetxt(os.path.join(folder, f"worst_{encoder}.codes"), codes[WARMUP:], fmt="%d")
             for name in MISMATCH_SEEDS:
                 for encoder in ("tree", "thermometer"):
                     os.remove(os.path.join(folder, f"{name}_{encoder}.codes"))

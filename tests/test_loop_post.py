@@ -222,3 +222,21 @@ def test_wrong_cycle_count_fails(tmp_path, cycles):
     write_samples(tmp_path, step_codes([-2, 0, 2], cycles=cycles) + 4)
     result, figures = run(tmp_path)
     assert_fails(result, figures, f"found {cycles} rising edges")
+
+
+def test_levels_rename_the_means(tmp_path):
+    write_samples(tmp_path, step_codes([np.full(128, 4), np.full(128, 4), np.full(128, 5)]))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, str(SCRIPT), "--levels=-0.5,0,0.31"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    assert "mean_step3_mv = 250.0" in result.stdout
+    assert "mean_p500_mv" not in result.stdout
+
+
+def test_levels_of_wrong_length_fail(tmp_path):
+    write_samples(tmp_path, step_codes([np.full(128, 4)] * 3))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, str(SCRIPT), "--levels=0,0.31"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
