@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all python test loop sim corners crossed loop-mismatch flash-mismatch signoff lock clean
+.PHONY: all python test loop sim corners crossed loop-mismatch flash-mismatch flow signoff lock clean
 
 all: python encoder gds
 
@@ -61,6 +61,10 @@ FLASH_MISMATCH_OUT := build/flash-mismatch
 flash-mismatch: all
 	signoff sim $(CONFIG) flash_thresholds --corner tt --samples $(FLASH_MISMATCH_SAMPLES) --seed $(FLASH_MISMATCH_SEED) -j 2 --out $(FLASH_MISMATCH_OUT)
 	$(PYTHON) scripts/flash_spread.py --expect $(FLASH_MISMATCH_SAMPLES) $(FLASH_MISMATCH_OUT)/spec/flash_thresholds
+
+# Run the encoder through the OpenROAD flow into build/flow
+flow:
+	flow/run.sh
 
 # Run the whole sign-off of both configurations
 signoff: all
