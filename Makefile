@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all python test loop sim corners crossed loop-mismatch between flash-mismatch flow signoff lock clean
+.PHONY: all python test loop sim corners crossed loop-mismatch between flash-mismatch plots flow signoff lock clean
 
 all: python encoder model gds
 
@@ -71,6 +71,18 @@ FLASH_MISMATCH_OUT := build/flash-mismatch
 flash-mismatch: all
 	signoff sim $(CONFIG) flash_thresholds --corner tt --samples $(FLASH_MISMATCH_SAMPLES) --seed $(FLASH_MISMATCH_SEED) -j 2 --out $(FLASH_MISMATCH_OUT)
 	$(PYTHON) scripts/flash_spread.py --expect $(FLASH_MISMATCH_SAMPLES) $(FLASH_MISMATCH_OUT)/spec/flash_thresholds
+
+# Draw the datasheet plots from a sign-off run's folders
+# The spectrum is taken at the corner with the lowest model SNDR.
+PLOT_RUN ?= build/signoff/mira_gauge/spec
+PLOT_CORNER ?= ss_hot
+plots: python
+	$(PYTHON) scripts/plot_spectrum.py doc/model_spectrum.png \
+		$(PLOT_RUN)/model/$(PLOT_CORNER)/worst_tree.codes \
+		$(PLOT_RUN)/model/$(PLOT_CORNER)/worst_thermometer.codes \
+		--title "Model output, $(PLOT_CORNER), 1% element mismatch"
+	$(PYTHON) scripts/plot_loop_codes.py doc/loop_codes.png $(PLOT_RUN)/loop/tt/loop_samples.txt \
+		--title "Transistor loop output codes, tt"
 
 # Run the encoder through the OpenROAD flow into build/flow
 flow:

@@ -63,8 +63,10 @@ save latch vdd t1 t2 t3 t4 t5 t6 t7 t8
 
 * decision cycle of each comparator on the ramp
 * Comparator k decides at the latch edge j*per + per/2 on which its output
-* rises, so its threshold lies between the ramp at that edge and one period
-* earlier, and the midpoint is read with 2 mV resolution.
+* rises for the last time, so its threshold lies between the ramp at that
+* edge and one period earlier, and the midpoint is read with 2 mV
+* resolution. A latch can power up high and fall on the first decision, so
+* the first rise is not used.
 let stop = 252*per
 tran 1n $&stop 0 5n
 let half = v(vdd)[0]/2
@@ -73,12 +75,12 @@ let worst = 0
 foreach k 1 2 3 4 5 6 7 8
   let ideal = (2*$k - 9)*62.5e-3
   let tk = -1
-  meas tran tk when v(t$k)=$&half rise=1
-  if tk < 0
+  meas tran tk when v(t$k)=$&half rise=last
+  let edge = floor((tk - per/2)/per)*per + per/2
+  if edge < 1.5*per
     let missing = missing + 1
-    echo "flash_thresholds: comparator $k never decided high"
+    echo "flash_thresholds: comparator $k decided high before the ramp"
   else
-    let edge = floor((tk - per/2)/per)*per + per/2
     let threshold = -0.5 + 4e-3*(edge - per)/per - 2e-3
     let error = abs(threshold - ideal)*1000
     if error > worst

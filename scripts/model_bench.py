@@ -47,6 +47,7 @@ DECKS = {
 }
 PARENTS = ("spice/integrator1.sp", "spice/integrator2.sp")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+NOMINAL_THRESHOLDS = [(2 * k - 7) * 0.0625 for k in range(8)]
 
 
 class BenchError(Exception):
@@ -164,6 +165,13 @@ def integrator(loop_gain_db, sampling, dac, feedback, input_cap):
     return pole, coefficient
 
 
+def check_thresholds(thresholds):
+    # Refuse a flash that is out of order or a step off, which a misread ramp gives
+    errors = [abs(t - n) for t, n in zip(thresholds, NOMINAL_THRESHOLDS)]
+    if len(thresholds) != 8 or max(errors) > 0.125 or np.any(np.diff(thresholds) <= 0):
+        raise BenchError(f"the flash thresholds are not a quantizer: {thresholds}")
+
+
 def characterise(folder, header, netlist):
     figures = {name: run_deck(name, deck, folder, header, netlist) for name, deck in DECKS.items()}
     figures["parents"] = run_deck("parents", None, folder, header, netlist)
@@ -196,6 +204,7 @@ def characterise(folder, header, netlist):
     thresholds = [1e-3 * first(figures, "flash", f"th{k}_mv") for k in range(1, 9)]
     if first(figures, "flash", "missing_samples") != 0:
         raise BenchError("the flash ramp missed a decision")
+    check_thresholds(thresholds)
 
     # Known answer of the noise analysis
     kelvin = first(figures, "ktc", "kelvin")
@@ -243,7 +252,7 @@ def characterise(folder, header, netlist):
         "cs1_pf": cs1 * 1e12,
         "cf1_pf": cf1 * 1e12,
         "dac1_spread_pct": 100 * (max(units1) - min(units1)) / np.mean(units1),
-        "threshold_error_max_mv": 1e3 * max(abs(t - (2 * k - 7) * 0.0625) for k, t in enumerate(thresholds)),
+        "threshold_error_max_mv": 1e3 * max(abs(t - n) for t, n in zip(thresholds, NOMINAL_THRESHOLDS)),
         "ktc_error_pct": 100 * ktc_error,
         "ktc_switch_ratio": first(figures, "ktc", "ktc_switches_v2") / ktc,
     }
@@ -257,7 +266,7 @@ def ideal_parameters():
         "reference": 1.0,
         "weights1": [0.25] * 8,
         "weights2": [0.125] * 8,
-        "thresholds": [(2 * k - 7) * 0.0625 for k in range(8)],
+        "thresholds": list(NOMINAL_THRESHOLDS),
     }
 
 
@@ -365,11 +374,11 @@ def main():
         # Run the nominal record
         band = spectrum.band_bins(COUNT)
         codes, signal_bin, swings = sine_record(parameters, noise, folder, "nominal")
-        figures += [("signal_dbfs", spectrum.signal_dbfs(codes, signal_bin)),
-                    ("sndr_db", spectrum.sndr_db(codes, signal_bin, band)),
+        sndr = spectrum.sndr_db(codes, signal_bin, band)
+        figures += [("signal_dbfs", spectrum.signal_dbfs(codes, signal_bin)), ("sndr_db", sndr),
                     ("sfdr_db", spectrum.sfdr_db(codes, signal_bin, band))]
         figures += [(key, float(value)) for key, value in sorted(swings.items())]
-        progress(f"nominal record: SNDR {figures[-4][1]:.2f} dB")
+        progress(f"nominal record: SNDR {sndr:.2f} dB")
 
         # Run each mismatch seed with the tree and the thermometer encoder
         if not options.ideal:

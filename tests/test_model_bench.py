@@ -57,6 +57,24 @@ def test_second_integrator_noise_is_shaped():
     assert rest < ktc / 100
 
 
+def test_nominal_thresholds_pass():
+    model_bench.check_thresholds([t + 0.002 for t in model_bench.NOMINAL_THRESHOLDS])
+
+
+def test_threshold_read_before_the_ramp_fails():
+    thresholds = list(model_bench.NOMINAL_THRESHOLDS)
+    thresholds[7] = -0.504
+    with pytest.raises(model_bench.BenchError):
+        model_bench.check_thresholds(thresholds)
+
+
+def test_swapped_thresholds_fail():
+    thresholds = list(model_bench.NOMINAL_THRESHOLDS)
+    thresholds[3], thresholds[4] = thresholds[4], thresholds[3]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.check_thresholds(thresholds)
+
+
 def test_compose_drops_cells_and_selects_sparse(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt tgate a b\n.ends\n")
