@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all python test loop sim corners crossed loop-mismatch between flash-mismatch plots flow signoff lock clean
+.PHONY: all python test loop sim corners crossed loop-mismatch between model-flash-offsets flash-mismatch plots flow signoff lock clean
 
 all: python encoder model gds
 
@@ -62,6 +62,10 @@ between: all
 	sed -e '/^Vip /s/ 1.05)/ 0.955)/' -e '/^Vin /s/ 0.55)/ 0.645)/' bench/loop.sp > $(BETWEEN_OUT)/loop.sp
 	grep -q '0.955)' $(BETWEEN_OUT)/loop.sp && grep -q '0.645)' $(BETWEEN_OUT)/loop.sp
 	signoff sim design/between.toml loop_between model_between --corner tt -j 2 --out $(BETWEEN_OUT)/sim
+
+# Run the model at tt with random comparator offsets of seed 3501, outside CI
+model-flash-offsets: all
+	signoff sim design/flash_offsets.toml model_flash_offsets --corner tt --out build/flash-offsets
 
 # Flash thresholds over mismatch samples at tt, two runs at a time
 # Seed 1 gives the samples seeds 10001 to 10030.

@@ -534,6 +534,154 @@ with the array extracted, on the commit that merged the 8 um sinks.
      - 430.4
      - 32.1
 
+Real-number model
+-----------------
+
+The model under ``model/`` is SystemVerilog compiled with Verilator. Each
+block is one module that reads like its equation, and the ``model`` command
+bench (``scripts/model_bench.py``) takes every parameter from decks that it
+runs at the corner through the kit header and the cells of that corner,
+with the DAC unit array extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Equation
+     - Parameters, and the deck that gives them
+   * - ``integrator``
+     - v[n+1] = v[n] + (1 - e)((p - 1) v[n] + c (u[n] - d[n]))
+     - p = 1 - (Cs + Cd)/((T0 + 1) Ctot) and c = (Cs/Cf) T0/(T0 + 1) from
+       the DC loop gain T0 of ``stab1`` and ``stab2`` in the integrating
+       phase, and the capacitors below. e of the first integrator is what
+       ``settle`` leaves unsettled when a normal P2 ends. e of the second is
+       exp(-2 pi fc t) with the loop crossover fc of ``stab2`` and the same
+       phase length t.
+   * - ``dac``
+     - d = sum of +-Vref/2 (Cp[k] + Cn[k])/Cs
+     - Each DAC1 unit and the Cs1 units from ``dac_caps`` on the extracted
+       array. Cf1, Cs2, Cf2 and the DAC2 units from an AC deck of every MIM
+       capacitor written in ``spice/integrator1.sp`` and
+       ``spice/integrator2.sp``.
+   * - ``flash``
+     - t[k] = v2 > threshold[k]
+     - The eight thresholds of ``flash_thresholds``, each comparator's
+       offset included.
+   * - ``encoder``
+     - the tree of switching blocks, integer state a block
+     - written apart from ``rtl/`` and compared with it by the encoder
+       bench; a thermometer mode
+   * - ``source``
+     - the input of the first integrator, signal plus its noise
+     - kT/C and OTA1 noise from ``ktc_noise`` and ``ota_noise``, and the
+       second integrator's kT/C
+
+The second-order NTF holds when the first integrator's coefficient is 1/4,
+the second's 2 and the flash step 125 mV. Every deck runs with ``option
+sparse``, because KLU breaks .noise and slows the flash six times.
+
+Noise is an estimate, because ngspice has no periodic noise analysis. The
+kT/C term is white with a variance four times the differential noise that
+``ktc_noise`` integrates across Cs1, 8kT/Cs1. The OTA1 term follows the
+input-referred density of ``ota_noise`` in its integrating phase from
+31.25 Hz (the first bin of a 65,536-point record) to 1.024 MHz, flicker
+included. The part of the output noise that lies past 1.024 MHz, referred
+to the input by the low-frequency gain, is folded flat below 1.024 MHz. The
+sum is counted four times in power, because Cs1 and DAC1 both transfer it.
+The second integrator's kT/C is white at its own input. Each term is drawn
+as seeded samples (noise seed 2612, 2613 for the step run) and printed as
+its in-band power at the modulator input.
+
+Ideal loop against the quantization-limited SQNR
+   ``make model-ideal`` runs the model with p = 1, exact coefficients, equal
+   units, ideal thresholds and no noise. It gives an SNDR of 110.76 dB at
+   -2 dBFS with the 1031.25 Hz input, an SFDR of 121.6 dB and swings of
+   0.46 and 0.58 V at the two integrators. A loop of order L with an
+   M-level quantizer reaches, for a full-scale sine,
+   SQNR = 10 log10(1.5 (M - 1)^2 (2L + 1) OSR^(2L+1) / pi^(2L)). With
+   L = 2, M = 9 and OSR = 128 that is
+   10 log10(1.5 x 64 x 5 x 128^5 / pi^4) = 112.29 dB, and 110.29 dB at
+   -2 dBFS. The model lies 0.5 dB above the formula, which assumes white
+   quantization noise of step^2/12. Run: ``make model-ideal``.
+
+Known answer of the noise analysis 19% low with the real switches
+   Symptom: the first ``ktc_noise`` deck, one side of the sampling network
+   with its transmission gates, read 6.6 times kT/Cs1 at tt. Made
+   differential, it read 3.32e-9 V² against 2kT/Cs1 = 4.09e-9 V², 18.7% low.
+   Cause: on one side, the VCMI generator's noise, flicker included, sits in
+   series with the top plates. It is common to both sides, so the
+   differential run removes it. The shortfall that remained comes from the
+   kit's MOSFET models, which give a conducting switch at Vds = 0 less channel
+   noise than the 4kT/R of its on-resistance. With resistors of 500 and
+   700 Ohm in place of the switches the same network read 2.6% low with
+   DAC1's bottom plates floating, and 4.4% low with DAC1 discharging
+   through its switches, whose wiring couples to the Cs1 plates. Fix: the
+   known answer uses the resistors and the floating plates, and must lie
+   within 5% of 2kT/Cs1 or the bench fails. The model's kT/C term is sized
+   from that run, which is the physical value. The bench also prints the
+   ratio that the real switches give (``ktc_switch_ratio``, 0.83 at tt), so
+   the kit's shortfall stays in view. Run: ``ktc_noise`` through the model
+   bench at tt.
+
+Flash thresholds by one slow ramp
+   ``flash_thresholds`` bisected all eight thresholds in ten runs. It now
+   ramps the input once from -0.5 to +0.5 V at 4 mV a cycle and reads each
+   threshold from the cycle in which its comparator turns, with 2 mV
+   resolution. At tt it took 143 s against 65 s and read every threshold
+   within 2.5 mV of its nominal value. The sigmas of the flash entry above
+   (18 to 35 mV over 30 samples) were taken with the bisection.
+
+Flash thresholds read a volt off at ss_hot and ff_cold
+   Symptom: the model bench printed a largest threshold error of 941.5 mV
+   at ss_hot and ff_cold, every threshold at -504 mV, an SNDR of 82.1 and
+   81.4 dB and a second-integrator swing of 4.3 V. Cause: at those corners
+   the comparators' SR latches power up high, and the ramp deck took the
+   first rise of each output, in the first cycle, as its decision. Fix: the
+   deck takes each output's last rise, and counts a decision before the
+   ramp as missing. The model bench refuses thresholds that are out of
+   order or more than one step from their nominal values. Runs: ``signoff
+   sim signoff/mira_gauge.toml model`` at ss_hot and ff_cold, then the
+   ramp deck at ff_cold, which read every threshold within 1.5 mV.
+
+Model between quantizer levels
+   The step means sit on quantizer levels, where the loop hardly moves.
+   ``make between`` runs the transistor loop and the model at tt with the
+   last step at +0.31 V, through ``design/between.toml``. The transistor
+   loop gave a sinc² mean of 309.92 mV and the model 309.92 mV, so the two
+   agree within 0.01 mV. Their codes differ cycle by cycle (the model also
+   visits +3), but the weighted sums over the 128-code window are equal.
+   The -0.5 and 0 V steps gave -500.00 and 0.00 mV on transistors and
+   -499.94 and 0.00 mV in the model. The transistor run took 20.7 minutes
+   of analysis time. Run: ``make between`` on commit 83bf01a.
+
+Encoder logic
+-------------
+
+The encoder bench (``bench/encoder_tb.sv``, Icarus) compares ``rtl/`` with
+the model's encoder on 103,001 cycles: the worked example of a count of 5
+straight after reset (SEL = 8'b1011_1010), every count in turn, runs of
+2,000 cycles at each count, 40,000 random thermometer codes and 36,000
+random patterns of T from seed 20261220, and seven resets asserted and
+released mid-cycle. Both descriptions follow the conventions table of the
+plan, and no cycle differs. The planted fault, layer 2 taking its dither
+from LFSR bit 0, gives 47,932 differing cycles, the first at cycle 1 (SEL
+8'b1110_1010 against 8'b1011_1010). The reset test finds no unknown output
+bit after reset and before the first clock.
+
+``flow/run.sh`` takes the encoder through the stock OpenROAD flow on
+sky130_fd_sc_hd at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate, then
+times the routed design at both corners with its extracted parasitics.
+SEL must arrive within 4.82 ns of ENC_CLK, which leaves it settled 2 ns
+before P2D rises at ss_cold (6.82 ns in the ``clkgen`` bench). It arrives
+at 2.39 ns at the slow corner. At the fast corner it arrives at 0.69 ns,
+against 3.23 - 2 = 1.23 ns that ff_cold's P2D allows, so one output delay
+set for the slow corner also holds the fast one, with 0.54 ns to spare. The
+encoder's own clock tree counts against the budget, because the clock
+port has no latency. The flow extracts parasitics with one wire RC set, so
+the slow corner is not timed with maximum RC nor the fast one with minimum
+RC. The slack left (2.4 ns setup, 0.19 ns hold) is much larger than that
+effect is expected to be, but it was not measured.
+
 Simulation time
 ---------------
 

@@ -29,6 +29,7 @@ NOISE_SEED = 2612
 STEP_NOISE_SEED = 2613
 MISMATCH_SEEDS = {f"mismatch{k:02d}": 7000 + k for k in range(1, 21)}
 MISMATCH_SIGMA = 0.01 / 3
+FLASH_OFFSET_SEED = 3501
 
 # Summing-node capacitance besides the switched capacitors, a side
 # It only scales the tiny pole error, so estimates serve: OTA1's input pair
@@ -346,6 +347,8 @@ def main():
     parser.add_argument("--ideal", action="store_true",
                         help="infinite gain, no mismatch, no noise; no decks are run")
     parser.add_argument("--steps", default="-0.5,0,0.5", help="input levels of the step run (V)")
+    parser.add_argument("--flash-sigma-mv", type=float, default=0.0,
+                        help="random comparator offsets added to the measured thresholds (mV)")
     options = parser.parse_args()
     try:
         folder = os.path.abspath(os.environ.get("SIGNOFF_DIR") or "build/model/run")
@@ -370,6 +373,12 @@ def main():
             figures += [("noise_ktc_v2", ktc), ("noise_ota1_v2", ota1), ("noise_rest_v2", rest)]
             progress("noise terms are estimates from .noise runs, because ngspice has no "
                      "periodic noise analysis")
+
+        # Add random comparator offsets when asked
+        if options.flash_sigma_mv > 0:
+            offsets = np.random.default_rng(FLASH_OFFSET_SEED).normal(0.0, 1e-3 * options.flash_sigma_mv, 8)
+            parameters["thresholds"] = [t + o for t, o in zip(parameters["thresholds"], offsets)]
+            figures += [(f"flash_offset{k + 1}_mv", 1e3 * o) for k, o in enumerate(offsets)]
 
         # Run the nominal record
         band = spectrum.band_bins(COUNT)
