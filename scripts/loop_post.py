@@ -88,18 +88,23 @@ def weighted_mean_mv(codes):
     return LSB_MV * float(np.sum(weights * codes)) / float(np.sum(weights))
 
 
-def analyse(path, vdd, steps=STEPS):
-    threshold = vdd / 2
-    samples = read_samples(path)
-    progress(f"read {len(samples['time'])} rows from {path}")
-
-    # Find cycle starts on P1
+def cycle_sample_times(samples, threshold):
     edges = rising_edges(samples["time"], samples["p1"], threshold)
     if len(edges) != CYCLES:
         raise PostError(f"found {len(edges)} rising edges of p1, expected {CYCLES}")
     sample_times = edges + SAMPLE_DELAY
     if sample_times[-1] > samples["time"][-1]:
         raise PostError("the file ends before the last sample point")
+    return sample_times
+
+
+def analyse(path, vdd, steps=STEPS):
+    threshold = vdd / 2
+    samples = read_samples(path)
+    progress(f"read {len(samples['time'])} rows from {path}")
+
+    # Find cycle starts on P1
+    sample_times = cycle_sample_times(samples, threshold)
     progress(f"found {CYCLES} cycles, sampling {SAMPLE_DELAY * 1e9:.0f} ns after P1 rises")
 
     # Count thermometer and selects

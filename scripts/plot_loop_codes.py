@@ -16,9 +16,9 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from loop_post import (CYCLES, LSB_MV, SAMPLE_DELAY, SETTLE_CYCLES, STARTUP_CYCLES,  # noqa: E402
-                       STEP_CYCLES, STEPS, T_NAMES, WINDOW, PostError, counts_at,
-                       read_samples, rising_edges, weighted_mean_mv)
+from loop_post import (CYCLES, LSB_MV, SETTLE_CYCLES, STARTUP_CYCLES, STEP_CYCLES,  # noqa: E402
+                       STEPS, T_NAMES, WINDOW, PostError, counts_at, cycle_sample_times,
+                       read_samples, weighted_mean_mv)
 
 
 def progress(message):
@@ -31,12 +31,7 @@ def loop_codes(path, vdd):
 
     # Sample T after each rising edge of P1
     threshold = vdd / 2
-    edges = rising_edges(samples["time"], samples["p1"], threshold)
-    if len(edges) != CYCLES:
-        raise PostError(f"found {len(edges)} rising edges of p1, expected {CYCLES}")
-    sample_times = edges + SAMPLE_DELAY
-    if sample_times[-1] > samples["time"][-1]:
-        raise PostError("the file ends before the last sample point")
+    sample_times = cycle_sample_times(samples, threshold)
     return counts_at(samples, T_NAMES, sample_times, threshold) - 4
 
 
