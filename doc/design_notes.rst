@@ -592,6 +592,95 @@ The second integrator's kT/C is white at its own input. Each term is drawn
 as seeded samples (noise seed 2612, 2613 for the step run) and printed as
 its in-band power at the modulator input.
 
+The table gives what the model bench took from the decks and what the
+model gave, in the ``.ci/run`` of commit c692f72.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - OTA1 DC loop gain (dB), crossover (MHz)
+     - 70.3, 14.0
+     - 71.1, 15.6
+     - 69.5, 11.8
+     - 71.1, 18.2
+   * - OTA2 DC loop gain (dB), crossover (MHz)
+     - 60.6, 7.4
+     - 61.4, 8.3
+     - 60.1, 6.2
+     - 60.6, 9.5
+   * - pole errors 1 - p1, 1 - p2 (ppm)
+     - 88, 468
+     - 82, 445
+     - 98, 520
+     - 78, 438
+   * - first integrator settling error (ppm)
+     - 1.4
+     - 1.2
+     - 2.4
+     - 2.0
+   * - c1, c2
+     - 0.2535, 1.998
+     - 0.2531, 1.998
+     - 0.2531, 1.998
+     - 0.2540, 1.998
+   * - Cs1 extracted, Cf1 schematic (pF)
+     - 2.028, 8.000
+     - 2.296, 9.072
+     - 2.296, 9.072
+     - 1.778, 6.999
+   * - DAC1 element spread (%)
+     - 0.040
+     - 0.036
+     - 0.036
+     - 0.046
+   * - largest threshold error (mV)
+     - 2.5
+     - 6.5
+     - 2.5
+     - 3.5
+   * - known answer, .noise against 2kT/Cs1 (%)
+     - -2.6
+     - -2.3
+     - -2.3
+     - -3.0
+   * - SNDR (dB)
+     - 88.83
+     - 90.39
+     - 88.30
+     - 89.73
+   * - SFDR, worst of 20 mismatch seeds, tree / thermometer (dB)
+     - 103.19 / 58.06
+     - 104.93 / 58.12
+     - 103.17 / 58.06
+     - 103.65 / 58.16
+   * - largest swing, first / second integrator (V)
+     - 0.46 / 0.58
+     - 0.46 / 0.58
+     - 0.46 / 0.58
+     - 0.46 / 0.58
+
+c1 is 1.4% above 1/4 because Cs1 is extracted and Cf1 is not (see the DAC
+array section). The model's step means at tt are -499.94, 0.00 and
++499.94 mV against -500.00, 0.00 and +500.30 mV on transistors, so the two
+agree within 0.36 mV.
+
+Second DAC unit drawn 2.80 um wide
+   The planted model fault draws the P unit of DAC2's fourth element 2.80
+   um wide instead of 3.80 um (``tests/faults/dac2_unit_width.patch``).
+   DAC2's errors are shaped only by the first integrator, so the
+   element's 13% error reaches the band as distortion. The model's SNDR
+   falls to 74.9 to 75.2 dB at the four corners, and the row fails. The
+   transistor rows would not see it, because the step inputs sit on
+   quantizer levels. Run: the fault run of the ``.ci/run`` of commit
+   c692f72. Scratch runs of the model with ideal parameters gave 71 dB
+   with the fourth element 20% low and 79.6 dB with the first element
+   17.5% low, so the mid-scale elements matter most.
+
 Ideal loop against the quantization-limited SQNR
    ``make model-ideal`` runs the model with p = 1, exact coefficients, equal
    units, ideal thresholds and no noise. It gives an SNDR of 110.76 dB at
@@ -642,6 +731,17 @@ Flash thresholds read a volt off at ss_hot and ff_cold
    order or more than one step from their nominal values. Runs: ``signoff
    sim signoff/mira_gauge.toml model`` at ss_hot and ff_cold, then the
    ramp deck at ff_cold, which read every threshold within 1.5 mV.
+
+Model with random comparator offsets
+   The flash mismatch run gave comparator offsets of 18 to 35 mV sigma,
+   which the model rows leave out, because CI runs the corners without
+   mismatch. ``make model-flash-offsets`` adds offsets of 35 mV sigma drawn
+   from seed 3501 (-55.6 to +58.5 mV) to the thresholds at tt. The SNDR
+   moved from 88.83 to 88.72 dB, the worst mismatch SFDR from 103.19 to
+   101.41 dB, and the second integrator's largest swing from 0.58 to
+   0.63 V. The loop shapes the threshold errors like quantization noise,
+   so they stay far below the noise. Run: ``make model-flash-offsets`` on
+   commit c692f72, 7.5 minutes of CPU time.
 
 Model between quantizer levels
    The step means sit on quantizer levels, where the loop hardly moves.
@@ -755,15 +855,17 @@ Loop bench at ff_cold past 30 minutes in CI
    eight cores, the loop bench took 29.6 minutes at tt, 30.8 at ss_cold,
    30.1 at ss_hot and 36.5 at ff_cold, against the 30 minutes a corner
    that the plan allows. Cause: every run is slower on a fully loaded
-   machine, and ff_cold still costs more than the other corners. With
-   about five runs beside it the same bench took 24.4 minutes at tt and
-   30.0 at ff_cold. The iterations of the CI runs were not counted. Fix: none yet, after the 0.18 um NMOS, the bypass, a larger
-   largest time step, gear integration and xmu = 0.3 (entries above). The
-   bench's limit is 45 minutes, and the whole CI run took 40.6 minutes,
-   inside the 60 allowed. Run: ``.ci/run`` of commit 04c578c.
+   machine, and ff_cold still costs more than the other corners. The
+   iterations of the CI runs were not counted. Fix: none to the bench,
+   after the 0.18 um NMOS, the bypass, a larger largest time step, gear
+   integration and xmu = 0.3 (entries above). In the CI run of commit
+   c692f72, which added the model, the logic benches and the flow, the
+   same bench took 24.6, 23.7, 23.6 and 28.0 minutes, inside the 30. The
+   load of the machine differs between the two runs, so the margin at
+   ff_cold is small. Runs: ``.ci/run`` of commits 04c578c and c692f72.
 
-   The table gives ngspice's analysis time of each bench in that run, in
-   minutes.
+   The table gives ngspice's analysis time of each bench in the run of
+   commit c692f72, in minutes, and the model bench's CPU time.
 
    .. list-table::
       :header-rows: 1
@@ -774,32 +876,38 @@ Loop bench at ff_cold past 30 minutes in CI
         - ss_hot
         - ff_cold
       * - loop
-        - 29.6
-        - 30.8
-        - 30.1
-        - 36.5
+        - 24.6
+        - 23.7
+        - 23.6
+        - 28.0
       * - startup
-        - 8.2
-        - 8.1
-        - 7.8
-        - 9.1
+        - 6.6
+        - 7.3
+        - 6.4
+        - 9.2
       * - settle
-        - 4.2
-        - 4.4
-        - 4.3
-        - 4.5
+        - 2.4
+        - 2.1
+        - 2.0
+        - 2.2
+      * - model, CPU time
+        - 6.7
+        - 7.1
+        - 6.8
+        - 6.6
       * - offset, 30 samples at tt
-        - 70.5 in all, 2.4 each
+        - 50.6 in all, 2.2 at most
         -
         -
         -
       * - stab1, stab2, dac_caps
-        - under 0.3 each
+        - under 0.2 each
         -
         -
         -
 
-   ``signoff run signoff/dac_array.toml`` took under a minute of the
-   40.6, with DRC, LVS, extraction, the four ``dac_caps`` runs and the
-   layout fault, and the fault run of the models configuration took
-   2.8 minutes.
+   The whole run took 50.4 minutes. The models configuration took 30.3
+   minutes for its rows and 18.3 for its three faults, most of it the
+   model fault, which reruns the model bench at the four corners.
+   ``signoff run signoff/dac_array.toml`` took under a minute, with DRC,
+   LVS, extraction, the four ``dac_caps`` runs and the layout fault.

@@ -5,9 +5,10 @@ The plan of mira-gauge was reviewed before any circuit was drawn, and
 again after the first whole loop had run. Each finding below was shown with
 a failing case worked by hand, in a short Python model of the loop or in a
 run of the first cut. The table gives the fix that went into the design and
-the bench that covers it. Figures are from the schematic with the DAC unit array extracted. Unless
-a cell names another run, they come from the ``.ci/run`` of commit 04c578c
-in a clean clone.
+the bench that covers it. Figures are from the schematic with the DAC unit
+array extracted, or from the model where a cell says so. Unless a cell names
+another run, they come from the ``.ci/run`` of commit c692f72 in a clean
+clone.
 
 Findings
 --------
@@ -102,9 +103,13 @@ come from the runs that the cells name.
      - The model's threshold and .noise decks would run under KLU, which
        the configuration selects, and KLU breaks .noise.
      - Breaks CI
-     - Every model deck sets ``option sparse``.
-     - Not covered yet, because the model is not built. The ``ota_noise``
-       and ``flash`` design benches already set ``option sparse``.
+     - Every model deck sets ``option sparse``, which the model bench
+       writes after each deck's ``.control`` line. The thresholds come from
+       one slow ramp, and the .noise run is checked against a known answer.
+     - The model bench at every corner: it took 6.6 to 7.1 minutes of CPU
+       time, 7.1 at ss_cold, against the 10 allowed, and its .noise run of
+       the Cs1 network read 2.3 to 3.0% below 2kT/Cs1, inside the 5% that
+       it must meet.
    * - R9
      - The loop needed 35 to 43 minutes a corner, so CI with the model
        would land near 55 to 60 minutes.
@@ -113,11 +118,12 @@ come from the runs that the cells name.
        checked against the step means at tt (at most 0.06 mV and 0.11% of
        supply power moved).
      - Each bench's CPU time at each corner and CI's wall time are in the
-       design notes. CI took 40.6 minutes. The loop took 29.6 to 30.8
-       minutes at tt, ss_cold and ss_hot and 36.5 at ff_cold with eight
-       runs on the eight cores, so ff_cold still misses the 30 minutes
-       allowed. With three runs beside it the loop took 24.4 minutes at tt
-       (32.2 without the option) and 30.0 at ff_cold.
+       design notes. With the model, its fault, the logic benches and the
+       flow in, CI took 50.4 minutes, inside the 60 allowed but past the
+       aim of 45. The loop took 23.6 to 24.6 minutes at tt, ss_cold and
+       ss_hot and 28.0 at ff_cold, inside the 30 allowed. The run before
+       the model (commit 04c578c) took 40.6 minutes, with the loop at 36.5
+       minutes at ff_cold.
    * - R10
      - A 0.3 um met2 stub under a met4 strap adds 0.13 to 0.23 fF, so a
        layout fault of that kind would read 0.05 to 0.2% and pass.
@@ -145,8 +151,11 @@ come from the runs that the cells name.
        and then disagree on every later cycle.
      - Breaks CI
      - Both descriptions follow one table of conventions.
-     - Not covered yet: the encoder bench and the model's encoder are not
-       built. ``rtl/encoder.sv`` follows the table.
+     - ``encoder_tb`` compares ``rtl/encoder.sv`` with the model's encoder
+       (``model/encoder.sv``, integer state a block) on 103,001 cycles with
+       no difference. Its first cycle is the finding's case, a count of 5
+       straight after reset, which both must turn into SEL = 8'b1011_1010.
+       The planted dither-stage fault differs on 47,932 cycles.
    * - R13
      - tt: OTA1 reads 14.9 uV rms at its input from 31 Hz to 8 kHz, so
        8.8e-10 V^2 at the modulator input against 1.5e-10 V^2 allocated.
@@ -160,7 +169,11 @@ come from the runs that the cells name.
        modulator input at tt before the change, 9.43e-11 at tt and
        1.04e-10 at ss_hot after it. The bench did not reproduce the
        finding's 14.9 uV rms and read 6.27 uV before the change, as the
-       design notes explain.
+       design notes explain. The model counts the OTA1 noise with the
+       wideband part folded below 1.024 MHz, which gives 3.2e-10 V^2 at tt
+       and 3.7e-10 at ss_hot. With kT/C its SNDR is 88.83 dB at tt and
+       88.30 dB at ss_hot, the worst corner, so the 88 dB stretch holds by
+       0.3 dB (model).
 
 Smaller findings
 ----------------
@@ -174,7 +187,7 @@ Smaller findings
      - Covered by
    * - The loop bench's 25 minutes sits close to signoff's 30-minute limit.
      - The bench sets ``minutes = 45``. With R7 and R9's fixes it needed
-       29.6 to 36.5 minutes of CPU time in CI, as the design notes record.
+       23.6 to 28.0 minutes of CPU time in CI, as the design notes record.
      - The loop runs in CI at every corner.
    * - nfet_01v8 input pairs are off at the 0.58 V tap at ss_cold.
      - The comparator uses nfet_01v8_lvt pairs.

@@ -1,0 +1,432 @@
+mira-gauge datasheet
+====================
+
+mira-gauge is a second-order, 9-level switched-capacitor delta-sigma
+modulator in SKY130 for the current and voltage channels of a PMIC fuel
+gauge. You clock it at 2.048 MHz and read one signed code from -4 to +4 a
+cycle. At an oversampling ratio of 128 the signal band is 8 kHz, where the
+model of the circuit reaches an SNDR of 88.3 dB at its worst corner
+for a -2 dBFS sine. The input full scale is ±1.0 V differential around
+0.8 V, set by references of 1.3 V and 0.3 V.
+
+Two delaying, fully differential integrators with PMOS-input folded-cascode
+OTAs feed a flash of eight StrongARM comparators. The first feedback DAC has
+eight elements, and a tree-structured, dithered, first-order
+mismatch-shaping encoder after "A 3.3-V Single-Poly CMOS Audio ADC
+Delta-Sigma Modulator with 98-dB Peak SINAD and 105-dB Peak SFDR", section
+II.B, chooses which elements carry each code, so that their static mismatch
+leaves the band shaped by (1 - z^-1). The noise transfer function is
+(1 - z^-1)².
+
+::
+
+   VIN ──►[Cs1]──►(Σ)──► INT1 ──►[Cs2]──►(Σ)──► INT2 ──► FLASH ──T[7:0]──► ENCODER ──SEL[7:0]──► DAC1
+                   ▲                       ▲                      │                               │
+                   └──────── DAC1 ◄────────┼──────────────────────┼───────────────────────────────┘
+                                           └──────── DAC2 ◄───────┘
+
+Pins
+----
+
+The analog part is the subcircuit ``modulator`` in ``spice/modulator.sp``.
+The encoder is the SystemVerilog module ``encoder`` in ``rtl/encoder.sv``,
+which you place beside it as standard cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VINP, VINN
+     - analog input
+     - differential input, ±1.0 V full scale around 0.8 V, sampled on Cs1
+       (2 pF a side)
+   * - CLK
+     - input
+     - 2.048 MHz clock, rail to rail
+   * - IBIAS
+     - input
+     - 10 uA bias current into the pin
+   * - VREFP, VREFN
+     - analog input
+     - references, 1.3 V and 0.3 V
+   * - VCM
+     - analog input
+     - common mode, 0.8 V
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - RST_N
+     - input
+     - asynchronous encoder reset, active low
+   * - CODE[3:0]
+     - output
+     - signed output code, -4 to +4, updated as ENC_CLK rises
+   * - T[8:1], ENC_CLK
+     - internal
+     - flash thermometer and encoder clock, from ``modulator`` to ``encoder``
+   * - SEL[7:0], S[8:1]
+     - internal
+     - element selects from ``encoder``, buffered into ``modulator``
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - Supply VDD
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - °C
+   * - Clock
+     -
+     - 2.048
+     -
+     - MHz
+   * - VREFP, VREFN, VCM
+     -
+     - 1.3, 0.3, 0.8
+     -
+     - V
+   * - Bias current
+     -
+     - 10
+     -
+     - uA
+   * - Input, differential
+     - -1.0
+     -
+     - 1.0
+     - V
+
+The benches drive the input through 100 Ohm a side, the references through
+5 to 10 Ohm and the clock through 100 Ohm with 2 ns edges. The references
+are not part of the IP, and their current is not in the power figure.
+
+Timing
+------
+
+The clock generator makes two non-overlapping phases from CLK, P1 and P2,
+each about 238 ns high, with delayed copies that open the bottom-plate
+switches last. The first integrator samples the input during P1 and
+integrates during P2. The flash latches as P2 falls, the encoder registers
+the thermometer as P1 falls (ENC_CLK rises), and its selects must settle
+before the delayed P2 rises. CODE is registered with SEL, so it holds the
+decision that the flash latched at the previous fall of P2. The loop bench
+holds RST_N low for the first 792 ns with the clock running, and that is
+the sequence that was simulated. The integrators' common modes settle
+within 20.9 us of the end of a supply ramp at every corner.
+
+Performance
+-----------
+
+Every figure below comes from the ``.ci/run`` of commit c692f72 in a clean
+clone, unless a row names another run. Transistor rows simulate the
+schematic of every block, with estimated wire loads, and the DAC unit array
+drawn and its capacitance extracted. Model rows come from the real-number
+model with parameters that the model bench takes, at the same corner, from
+decks of the same netlists. The corners are tt (1.8 V, 27 °C), ss_cold
+(1.62 V, -40 °C, resistors and capacitors high), ss_hot (1.62 V, 85 °C,
+high) and ff_cold (1.98 V, -40 °C, low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 9 9 9 9 20
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Source
+   * - Mean of 128 codes, -0.5 V step (mV)
+     - -510 to -490
+     - -500.00
+     - -500.06
+     - -500.12
+     - -500.42
+     - transistors, ``loop``
+   * - Mean of 128 codes, 0 V step (mV)
+     - -10 to 10
+     - 0.00
+     - 0.00
+     - 0.06
+     - -0.06
+     - transistors, ``loop``
+   * - Mean of 128 codes, +0.5 V step (mV)
+     - 490 to 510
+     - 500.30
+     - 500.06
+     - 500.12
+     - 500.66
+     - transistors, ``loop``
+   * - Supply power, references excluded (uW)
+     - at most 600, tt
+     - 432.6
+     - 375.6
+     - 390.5
+     - 471.5
+     - transistors, ``loop``
+   * - First-integrator settling to 0.05% after a full-scale step (ns)
+     - at most 200
+     - 128.2
+     - 133.6
+     - 159.3
+     - 100.0
+     - transistors, ``settle``
+   * - First-integrator offset before trim, \|mean\| + 3 sigma of 30 samples (mV)
+     - at most 5, tt
+     - 3.19
+     -
+     -
+     -
+     - transistors, ``offset``
+   * - OTA1 phase margin, differential / common mode, worse phase (deg)
+     - 60 / 45
+     - 68.4 / 74.3
+     - 64.5 / 86.0
+     - 68.6 / 74.7
+     - 65.8 / 74.7
+     - transistors, ``stab1``
+   * - OTA2 phase margin, differential / common mode, worse phase (deg)
+     - 60 / 45
+     - 84.0 / 79.5
+     - 85.7 / 86.0
+     - 85.8 / 79.6
+     - 82.5 / 79.6
+     - transistors, ``stab2``
+   * - Start-up to both common modes within 20 mV (us)
+     - at most 50
+     - 13.6
+     - 20.9
+     - 13.6
+     - 13.1
+     - transistors, ``startup``
+   * - Largest DAC unit deviation from the array mean (%)
+     - at most 0.3
+     - 0.020
+     - 0.018
+     - 0.018
+     - 0.023
+     - extracted array, ``dac_caps``
+   * - SNDR, -2 dBFS at 1031.25 Hz, 8 kHz band (dB)
+     - at least 80
+     - 88.83
+     - 90.39
+     - 88.30
+     - 89.73
+     - model
+   * - SFDR, worst of 20 seeds of 1% (3 sigma) element mismatch (dB)
+     - at least 85
+     - 103.19
+     - 104.93
+     - 103.17
+     - 103.65
+     - model
+   * - SFDR with a thermometer encoder, same seeds (dB)
+     - stretch, at least 85
+     - 58.06
+     - 58.12
+     - 58.06
+     - 58.16
+     - model
+   * - Step means, -0.5 / 0 / +0.5 V (mV)
+     - agree with the transistors within 5
+     - -499.94 / 0.00 / 499.94
+     -
+     -
+     -
+     - model
+   * - Encoder against the model encoder, differing cycles of 103,001
+     - 0, at least 100,000 cycles
+     - 0
+     -
+     -
+     -
+     - logic, ``encoder_tb``
+   * - Unknown output bits after reset
+     - 0
+     - 0
+     -
+     -
+     -
+     - logic, ``encoder_reset``
+   * - Setup / hold slack, routed, 5% derate (ns)
+     - at least 0
+     - 2.43 / 0.19
+     -
+     -
+     -
+     - logic, ``encoder_flow``
+   * - Route violations
+     - 0
+     - 0
+     -
+     -
+     -
+     - logic, ``encoder_flow``
+
+The stretch rows gate nothing: a model SNDR of 88 dB, and the SFDR that a
+plain thermometer encoder would give with the same 20 mismatch seeds (at
+least 85 dB). The model's step means are compared with the transistors'
+at tt, and agree within 0.36 mV against the 5 mV allowed.
+
+The three step inputs sit on quantizer levels, where the loop hardly moves.
+With the last step at +0.31 V, between two levels, the transistor loop
+gave a sinc² mean of 309.92 mV at tt and the model 309.92 mV, a
+difference under 0.01 mV (``make between`` on commit 83bf01a, schematic and
+model).
+
+Model spectrum
+--------------
+
+The plot shows the model's output at ss_hot, the corner with the
+lowest SNDR, for the mismatch seed on which the thermometer encoder does
+worst, with the tree encoder and with a thermometer encoder. The tree
+encoder moves the element mismatch out of the band, and the thermometer
+encoder leaves it as harmonics of the input.
+
+.. image:: model_spectrum.png
+
+The model's in-band noise at the modulator input, term by term:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term (V², 31.25 Hz to 8 kHz)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - kT/C of Cs1 and DAC1
+     - 1.24e-10
+     - 0.86e-10
+     - 1.31e-10
+     - 1.10e-10
+   * - OTA1, flicker included
+     - 3.16e-10
+     - 2.22e-10
+     - 3.68e-10
+     - 2.48e-10
+   * - the rest (second integrator's kT/C)
+     - 0.02e-10
+     - 0.01e-10
+     - 0.02e-10
+     - 0.01e-10
+   * - sum, and the SNR it allows at -2 dBFS
+     - 4.42e-10, 88.5 dB
+     - 3.08e-10, 90.1 dB
+     - 5.01e-10, 88.0 dB
+     - 3.59e-10, 89.4 dB
+
+The model's SNDR in the performance table lies within 0.3 dB of these
+SNRs, because noise, not quantization, sets it.
+
+These are estimates. ngspice has no periodic noise analysis, so the kT/C
+term is the noise that a .noise run integrates across Cs1 with resistive
+switches, and the OTA1 term is the input-referred density of a .noise run of
+the first integrator held in its integrating phase, with flicker from
+31.25 Hz and the wideband part folded below 1.024 MHz. The ``model`` bench
+fails if its .noise run of the Cs1 network misses 2kT/Cs1 by more than 5%.
+
+Transistor loop
+---------------
+
+The plot shows the transistor loop's output codes at tt through the three
+input steps of the loop bench, with the encoder running in Verilator
+through d_cosim.
+
+.. image:: loop_codes.png
+
+Drawn array
+-----------
+
+The DAC unit array holds the eight DAC1 elements of one unit a side and the
+eight units a side of Cs1, 250 fF each, in a 4 x 8 core inside a ring of
+dummies. Each element's P and N units sit point-symmetric about the centre.
+It is DRC clean and matches its schematic in LVS. Extracted, its largest
+unit deviation from the array mean is 0.018 to 0.023 % against the 0.3%
+allowed, and each unit reads about 1.4% above its schematic value, because
+Magic counts the met4 strap over the plate.
+
+.. image:: dac_array.png
+
+Encoder
+-------
+
+The encoder has 57 flip-flops and 202 cells of sky130_fd_sc_hd, 2660 um² of
+cells on a 7875 um² die. Routed and timed at ss, 1.60 V, -40 °C and at ff,
+1.95 V, -40 °C with a 5% derate, it keeps 2.43 ns of setup slack and
+0.19 ns of hold slack, and SEL arrives 0.69 ns after ENC_CLK at the fast
+corner, inside the 1.23 ns that ff_cold's P2D allows. OpenROAD reports
+20.2 uW at the slow corner and 30.0 uW at the fast one, with every input
+toggling on half the clock cycles. This power is not in the supply power
+row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Direction
+     - Description
+   * - ENC_CLK
+     - input
+     - 2.048 MHz, rises as P1 falls
+   * - RST_N
+     - input
+     - asynchronous reset: every switching block's state zero,
+       SEL = 8'b0101_0101, CODE = 0, LFSR seed 31'h2A6D_1F35
+   * - T[7:0]
+     - input
+     - flash thermometer, changes about 5 ns after P2 falls
+   * - SEL[7:0]
+     - output
+     - element selects of DAC1, registered
+   * - CODE[3:0]
+     - output
+     - count of T minus 4, signed, registered
+
+What is estimated and what is not checked
+-----------------------------------------
+
+- Noise is an estimate from .noise runs, as described above. The kit's
+  MOSFET models give a conducting switch about 17% less thermal noise than
+  its on-resistance would, so the model's kT/C term is taken from a
+  resistive copy of the network.
+- The model has no slewing. Its first-integrator settling error is the
+  residue that the ``settle`` bench leaves after a full-scale step, applied
+  as a linear error, and its second integrator's is estimated from its
+  loop crossover.
+- The model's integrators do not clip. Their largest swings at -2 dBFS are
+  printed (about 0.46 and 0.58 V differential).
+- The flash thresholds in the model are those of the corner without
+  mismatch. Random comparator offsets of 18 to 35 mV (sigma) were measured
+  over 30 mismatch samples at tt. ``make model-flash-offsets`` runs the
+  model at tt with offsets of 35 mV sigma (seed 3501, from -55.6 to
+  +58.5 mV). It gave an SNDR of 88.72 dB against 88.83 dB without them,
+  and a worst mismatch SFDR of 101.4 dB against 103.2 dB.
+- Only the DAC unit array is drawn. Cf1, the second integrator, the flash,
+  the clock generator and the wiring between blocks are schematic with
+  estimated wire loads. Until Cf1 is drawn too, the extracted Cs1 is about
+  1.4% high against the schematic Cf1, which raises the first integrator's
+  coefficient by as much.
+- Mismatch of DAC2 and of Cs2 against Cf2 is not in the model.
+- The encoder is not in the supply power row, because it is not
+  transistors in ngspice. Its power comes from OpenROAD's report.
+- The first integrator's offset of 30 mismatch samples is at tt only, as the
+  specification asks.
+- Clock jitter, reference noise and substrate coupling are not simulated.

@@ -15,7 +15,7 @@ The two integrators are delaying and fully differential, with PMOS-input folded-
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit 04c578c in a clean clone with an empty HOME, which took 40.6 minutes on eight cores. The circuit is the schematic (transistors with estimated wire loads, encoder in Verilator through d_cosim) with the DAC unit array drawn and its capacitance extracted. The array match also comes from its own configuration, `signoff run signoff/dac_array.toml`, on the extracted layout. No figure comes from a model.
+Every figure below comes from one `.ci/run` of commit c692f72 in a clean clone with an empty HOME, which took 50.4 minutes on eight cores. Both configurations ended SIGNOFF PASS. Transistor rows simulate the schematic (transistors with estimated wire loads, encoder in Verilator through d_cosim) with the DAC unit array drawn and its capacitance extracted. Model rows come from the real-number model, whose parameters the `model` bench takes from decks of the same netlists at the same corner. Logic rows come from Icarus and from the OpenROAD flow. The datasheet, `doc/datasheet.rst`, gives the same table with the pins, the operating conditions and the plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -32,6 +32,14 @@ Every figure below comes from one `.ci/run` of commit 04c578c in a clean clone w
 | OTA2 common-mode phase margin, integrating / holding (deg) | at least 45 | 83.8 / 79.5 | 86.0 / 86.2 | 84.3 / 79.6 | 83.6 / 79.6 |
 | start-up, supply ramp end to both common modes within 20 mV (us) | at most 50 | 13.6 | 20.9 | 13.6 | 13.1 |
 | largest DAC unit deviation from the array mean, extracted (%) | at most 0.3 | 0.020 | 0.018 | 0.018 | 0.023 |
+| model: SNDR at -2 dBFS, 1031.25 Hz, 8 kHz band (dB) | at least 80 | 88.83 | 90.39 | 88.30 | 89.73 |
+| model: SFDR, worst of 20 seeds of 1% (3 sigma) element mismatch (dB) | at least 85 | 103.19 | 104.93 | 103.17 | 103.65 |
+| model: SFDR with a thermometer encoder, same seeds (dB) | stretch, gates nothing | 58.06 | 58.12 | 58.06 | 58.16 |
+| model: step means -0.5 / 0 / +0.5 V (mV), against the transistors | within 5 of the tt rows | -499.94 / 0.00 / 499.94 (0.36 apart at most) | | | |
+| logic: encoder against the model encoder, differing cycles | 0, over at least 100,000 | 0 of 103,001 | | | |
+| logic: unknown output bits after reset, Icarus | 0 | 0 | | | |
+| logic: setup / hold slack of the routed encoder, slow and fast corners, 5% derate (ns) | at least 0 | 2.43 / 0.19 | | | |
+| logic: route violations | 0 | 0 | | | |
 
 The array is drawn by `layout/dac_array.py` with klayout.db: 32 active units of 11.03 um in a 4 x 8 core inside a ring of dummies, each element's P and N units point-symmetric about the centre. It is DRC clean in KLayout's and Magic's rules and matches its schematic in LVS. Its planted fault, one unit drawn 11.30 um wide, is caught by LVS.
 
@@ -39,25 +47,33 @@ The array is drawn by `layout/dac_array.py` with klayout.db: 32 active units of 
 
 The picture is drawn from the GDS by `make plot` (`layout/plot_dac_array.py`).
 
-The real-number model, the encoder's self-checking bench, its reset test and its OpenROAD flow are not built yet, so their rows are open. `signoff/pending` lists every open item with its reason, and CI prints it.
+The model under `model/` is SystemVerilog compiled with Verilator, one module a block: the integrators with the pole error of their OTA's loop gain and the first integrator's settling error, the DACs as sums of element capacitances, the flash as the measured thresholds, the model's own encoder (written apart from `rtl/`, with a thermometer mode) and the input with its noise. The `model` bench runs `stab1`, `stab2`, `settle`, `flash_thresholds`, `dac_caps`, `ota_noise`, `ktc_noise` and a deck of the integrators' capacitors at the corner with the sparse solver, then the model. Noise is an estimate from .noise runs, because ngspice has no periodic noise analysis, and the bench fails if its .noise run of the Cs1 network misses 2kT/Cs1 by more than 5%. The model bench took 6.6 to 7.1 minutes of CPU time a corner in CI.
 
-Design benches that gate nothing print the figures behind the review table in `doc/design_review.rst`: `tgate` (on-resistance of each switch size), `clkgen` (phase edges, non-overlap and the time from ENC_CLK to P2D), `ota_op` (OTA margins, gain and the settling case in isolation), `ota_noise` (OTA1's in-band input-referred noise, a .noise estimate), `flash` (every threshold and the decision time), `flash_thresholds` (thresholds alone, for mismatch samples) and `encoder_cosim` (the encoder through d_cosim). Run them with `make corners BENCH=NAME`. The design notes record the crossed corners, the whole loop with mismatch and the flash threshold spread.
+![Model output spectrum](doc/model_spectrum.png)
+
+The plot shows the model's output at ss_hot, the corner with the lowest SNDR, for the mismatch seed on which the thermometer encoder does worst. `make plots` redraws it and the transistor loop's codes (`doc/loop_codes.png`) from a sign-off run's folders.
+
+The planted faults are all caught: an OTA1 tail drawn at half width misses the settling row, a DAC2 unit drawn 2.80 um wide drops the model's SNDR to 74.9 to 75.2 dB, a layer of the encoder taking the wrong dither bit gives 47,932 differing cycles, and a DAC1 unit drawn 11.30 um wide fails LVS of the array.
+
+
+Design benches that gate nothing print the figures behind the review table in `doc/design_review.rst`: `tgate` (on-resistance of each switch size), `clkgen` (phase edges, non-overlap and the time from ENC_CLK to P2D), `ota_op` (OTA margins, gain and the settling case in isolation), `ota_noise` (OTA1's in-band input-referred noise, a .noise estimate), `flash` (every threshold and the decision time), `flash_thresholds` (thresholds alone from one slow ramp, also for mismatch samples) and `encoder_cosim` (the encoder through d_cosim). Run them with `make corners BENCH=NAME`. The model bench runs `ota_noise` and `flash_thresholds` as two of its decks, together with `bench/ktc_noise.sp`, the known answer of its noise analysis. The design notes record the crossed corners, the whole loop with mismatch and the flash threshold spread.
 
 ### Simulation time
 
-ngspice's analysis time of each run in the same CI run, with up to eight runs sharing the eight cores, is given below in minutes. The loop bench needs less with the machine less loaded: `signoff sim` runs of it, with about five other runs beside them, took 24.4 minutes at tt and 30.0 at ff_cold on commit c672fba with the bypass option added.
+ngspice's analysis time of each run in the same CI run, with up to eight runs sharing the eight cores, is given below in minutes, with the model bench's CPU time (its decks and the model runs together). Every loop run stayed inside the 30 minutes a corner that the plan allows. The sign-off of the models configuration took 30.3 minutes for its rows and 18.3 for its three faults, of which the model fault reruns the model bench at all four corners.
 
 | bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| loop (448 cycles) | 29.6 | 30.8 | 30.1 | 36.5 |
-| startup | 8.2 | 8.1 | 7.8 | 9.1 |
-| settle | 4.2 | 4.4 | 4.3 | 4.5 |
-| offset, 30 samples at tt | 70.5 in all | | | |
-| stab1, stab2, dac_caps | under 0.3 each | | | |
+| loop (448 cycles) | 24.6 | 23.7 | 23.6 | 28.0 |
+| startup | 6.6 | 7.3 | 6.4 | 9.2 |
+| settle | 2.4 | 2.1 | 2.0 | 2.2 |
+| model, CPU time | 6.7 | 7.1 | 6.8 | 6.6 |
+| offset, 30 samples at tt | 50.6 in all | | | |
+| stab1, stab2, dac_caps | under 0.2 each | | | |
 
 ## Running it
 
-You need the sky130A PDK under `PDK_ROOT`, ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with pip, and the project's sign-off command `signoff`. The make targets install the Python packages of `requirements.txt` (numpy, scipy, pytest and klayout) themselves. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the sky130A PDK under `PDK_ROOT`, ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `FLOW_HOME`, Magic, Netgen, KLayout, Python 3 with pip, and the project's sign-off command `signoff`. The make targets install the Python packages of `requirements.txt` (numpy, scipy, pytest, klayout and matplotlib) themselves. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Run the whole modulator at the typical corner from a fresh clone (about 25 minutes of CPU time on one core):
 
@@ -65,7 +81,7 @@ Run the whole modulator at the typical corner from a fresh clone (about 25 minut
 make loop
 ```
 
-Run the tests (the encoder's 10,000-cycle Icarus test and the pytest suite of the post scripts):
+Run the tests (the encoder's 10,000-cycle Icarus test, its self-checking bench against the model encoder, its reset test, and the pytest suite of the scripts and the model bench):
 
 ```
 make test
@@ -77,11 +93,18 @@ Other targets:
 |---|---|
 | `make encoder` | builds the encoder's d_cosim library with vlnggen into build/encoder |
 | `make gds` | draws the DAC unit array into build/gds/dac_array.gds |
+| `make model` | compiles the real-number model with Verilator into build/model/modulator |
+| `make model-ideal` | runs the model with ideal parameters (infinite gain, no mismatch, no noise) |
+| `make encoder-tb`, `make encoder-reset` | run the encoder's self-checking bench and its reset test in Icarus |
+| `make flow` | takes the encoder through the OpenROAD flow into build/flow and prints slack, violations and power |
 | `make plot` | redraws doc/dac_array.png from the GDS |
 | `make sim BENCH=settle CORNER=ss_hot` | runs one bench at one corner |
 | `make corners BENCH=tgate` | runs one bench at tt, ss_cold, ss_hot and ff_cold in turn |
 | `make crossed` | runs each block's shortest bench at the four crossed corners of `design/crossed.toml` |
 | `make loop-mismatch` | runs the loop at tt with the mismatch draws of seed 2026 (`design/mismatch.toml`) |
+| `make between` | runs the transistor loop and the model at tt with the last step at +0.31 V, between two levels (`design/between.toml`) |
+| `make model-flash-offsets` | runs the model at tt with random comparator offsets of 35 mV sigma (`design/flash_offsets.toml`) |
+| `make plots` | redraws doc/model_spectrum.png and doc/loop_codes.png from a sign-off run's folders |
 | `make flash-mismatch` | runs `flash_thresholds` over 30 mismatch samples at tt and prints each threshold's mean and sigma |
 | `make signoff` | runs the whole sign-off of both configurations, as CI does |
 | `make lock` | copies the locked limits from the shared lock |
@@ -93,9 +116,11 @@ Other targets:
 | spice/ | one block a file: tgate, clkgen, bias, ota, ota2, cmfb, dac_switch, dac_array, comparator, ladder; the parents integrator1, integrator2, flash and modulator |
 | layout/ | the klayout.db script that draws the DAC unit array, and the script that plots it |
 | rtl/ | the encoder, its switching block, the d_cosim wrapper and the Icarus test |
-| bench/ | ngspice testbenches, each printing the figures that the limits name |
-| scripts/ | the loop bench's post script (sinc²-weighted step means and the SEL-against-T count check) and the flash threshold spread |
+| model/ | the real-number model, one module a block, and its own encoder |
+| flow/ | the encoder's OpenROAD configuration, constraints, final timing script and the script that runs them |
+| bench/ | ngspice testbenches, each printing the figures that the limits name, and the encoder's Icarus benches |
+| scripts/ | the loop bench's post script (sinc²-weighted step means and the SEL-against-T count check), the model bench, spectrum and SNDR code, the flow's report reader, the flash threshold spread and the datasheet plots |
 | signoff/ | the sign-off configurations of the modulator and of the drawn array, their locked limits and the list of open items |
-| design/ | configurations for runs outside CI: the crossed corners and the loop with mismatch |
+| design/ | configurations for runs outside CI: the crossed corners, the loop with mismatch, the between-levels run and the model with comparator offsets |
 | tests/ | pytest tests of the scripts, their test inputs and the planted faults |
-| doc/ | the design review table, the design notes and the picture of the array |
+| doc/ | the datasheet, the design review table, the design notes and the plots |
