@@ -159,63 +159,63 @@ high) and ff_cold (1.98 V, -40 °C, low).
      - -500.06
      - -500.12
      - -500.42
-     - transistors, ``loop``
+     - schematic, array extracted, ``loop``
    * - Mean of 128 codes, 0 V step (mV)
      - -10 to 10
      - 0.00
      - 0.00
      - 0.06
      - -0.06
-     - transistors, ``loop``
+     - schematic, array extracted, ``loop``
    * - Mean of 128 codes, +0.5 V step (mV)
      - 490 to 510
      - 500.30
      - 500.06
      - 500.12
      - 500.66
-     - transistors, ``loop``
+     - schematic, array extracted, ``loop``
    * - Supply power, references excluded (uW)
      - at most 600, tt
      - 432.6
      - 375.6
      - 390.5
      - 471.5
-     - transistors, ``loop``
+     - schematic, array extracted, ``loop``
    * - First-integrator settling to 0.05% after a full-scale step (ns)
      - at most 200
      - 128.2
      - 133.6
      - 159.3
      - 100.0
-     - transistors, ``settle``
+     - schematic, array extracted, ``settle``
    * - First-integrator offset before trim, \|mean\| + 3 sigma of 30 samples (mV)
      - at most 5, tt
      - 3.19
      -
      -
      -
-     - transistors, ``offset``
+     - schematic, array extracted, ``offset``
    * - OTA1 phase margin, differential / common mode, worse phase (deg)
      - 60 / 45
      - 68.4 / 74.3
      - 64.5 / 86.0
      - 68.6 / 74.7
      - 65.8 / 74.7
-     - transistors, ``stab1``
+     - schematic, array extracted, ``stab1``
    * - OTA2 phase margin, differential / common mode, worse phase (deg)
      - 60 / 45
      - 84.0 / 79.5
      - 85.7 / 86.0
      - 85.8 / 79.6
      - 82.5 / 79.6
-     - transistors, ``stab2``
+     - schematic, array extracted, ``stab2``
    * - Start-up to both common modes within 20 mV (us)
      - at most 50
      - 13.6
      - 20.9
      - 13.6
      - 13.1
-     - transistors, ``startup``
+     - schematic, array extracted, ``startup``
    * - Largest DAC unit deviation from the array mean (%)
      - at most 0.3
      - 0.020
