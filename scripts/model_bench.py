@@ -117,16 +117,7 @@ def parent_caps_deck(target):
 def run_deck(name, deck, folder, header, netlist):
     path = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
-    if deck is None:
-        parent_caps_deck(path)
-        with open(path) as handle:
-            text = handle.read().splitlines()
-        text.insert(1, f".include {netlist}")
-        text.insert(1, f".include {header}")
-        with open(path, "w") as handle:
-            handle.write("\n".join(text) + "\n")
-    else:
-        compose(deck, header, netlist, path)
+    compose(deck, header, netlist, path)
     progress(f"running {name}")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
@@ -175,7 +166,9 @@ def check_thresholds(thresholds):
 
 def characterise(folder, header, netlist):
     figures = {name: run_deck(name, deck, folder, header, netlist) for name, deck in DECKS.items()}
-    figures["parents"] = run_deck("parents", None, folder, header, netlist)
+    parents = os.path.join(folder, "parents_source.sp")
+    parent_caps_deck(parents)
+    figures["parents"] = run_deck("parents", parents, folder, header, netlist)
     femto = 1e-15
 
     # Capacitors
@@ -313,16 +306,15 @@ def run_model(folder, name, parameters, signal, noise_pair, thermometer):
     return spectrum.read_codes(codes_path, expect=len(signal)), swings
 
 
-def sine_record(parameters, noise, folder, name, weights1=None, thermometer=False):
-    count = COUNT + WARMUP
+def sine_record(parameters, noise_pair, folder, name, weights1=None, thermometer=False):
+    # Every record takes the same noise, drawn once by the caller
     signal_bin = spectrum.coherent_bin(spectrum.FREQUENCY, COUNT, SAMPLE_RATE)
-    index = np.arange(count)
+    index = np.arange(COUNT + WARMUP)
     signal = AMPLITUDE * np.sin(2 * np.pi * signal_bin * index / COUNT)
     run = dict(parameters)
     if weights1 is not None:
         run["weights1"] = weights1
-    codes, swings = run_model(folder, name, run, signal, noise_samples(noise, count, NOISE_SEED),
-                              thermometer)
+    codes, swings = run_model(folder, name, run, signal, noise_pair, thermometer)
     return codes[WARMUP:], signal_bin, swings
 
 
@@ -346,7 +338,7 @@ def main():
     parser = argparse.ArgumentParser(description="characterise the corner and run the model")
     parser.add_argument("--ideal", action="store_true",
                         help="infinite gain, no mismatch, no noise; no decks are run")
-    parser.add_argument("--steps", default="-0.5,0,0.5", help="input levels of the step run (V)")
+    parser.add_argument("--levels", help="input of each step in volts, as -0.5,0,0.31")
     parser.add_argument("--flash-sigma-mv", type=float, default=0.0,
                         help="random comparator offsets added to the measured thresholds (mV)")
     options = parser.parse_args()
@@ -355,9 +347,7 @@ def main():
         os.makedirs(folder, exist_ok=True)
         if not os.access(MODEL, os.X_OK):
             raise BenchError(f"{MODEL} is not built (make model)")
-        levels = [float(value) for value in options.steps.split(",")]
-        if len(levels) != 3:
-            raise BenchError("--steps needs three levels")
+        steps = loop_post.step_table(options.levels)
 
         # Characterise the blocks
         figures = []
@@ -382,7 +372,8 @@ def main():
 
         # Run the nominal record
         band = spectrum.band_bins(COUNT)
-        codes, signal_bin, swings = sine_record(parameters, noise, folder, "nominal")
+        sine_noise = noise_samples(noise, COUNT + WARMUP, NOISE_SEED)
+        codes, signal_bin, swings = sine_record(parameters, sine_noise, folder, "nominal")
         sndr = spectrum.sndr_db(codes, signal_bin, band)
         figures += [("signal_dbfs", spectrum.signal_dbfs(codes, signal_bin)), ("sndr_db", sndr),
                     ("sfdr_db", spectrum.sfdr_db(codes, signal_bin, band))]
@@ -391,15 +382,16 @@ def main():
 
         # Run each mismatch seed with the tree and the thermometer encoder
         if not options.ideal:
-            tree, thermometer = {}, {}
+            tree, thermometer, records = {}, {}, {}
             for name, seed in MISMATCH_SEEDS.items():
                 errors = np.random.default_rng(seed).normal(0.0, MISMATCH_SIGMA, 8)
                 weights = [w * (1 + e) for w, e in zip(parameters["weights1"], errors)]
-                codes, _, _ = sine_record(parameters, noise, folder, f"{name}_tree", weights)
-                tree[name] = spectrum.sfdr_db(codes, signal_bin, band)
-                codes, _, _ = sine_record(parameters, noise, folder, f"{name}_thermometer",
-                                          weights, thermometer=True)
-                thermometer[name] = spectrum.sfdr_db(codes, signal_bin, band)
+                for encoder, sfdr in (("tree", tree), ("thermometer", thermometer)):
+                    codes, _, _ = sine_record(parameters, sine_noise, folder, f"{name}_{encoder}",
+                                              weights, thermometer=encoder == "thermometer")
+                    sfdr[name] = spectrum.sfdr_db(codes, signal_bin, band)
+                    records[name, encoder] = codes
+                    os.remove(os.path.join(folder, f"{name}_{encoder}.codes"))
                 progress(f"{name} (seed {seed}): SFDR {tree[name]:.1f} dB tree, "
                          f"{thermometer[name]:.1f} dB thermometer")
             worst_tree = spectrum.worst_of(tree)
@@ -409,21 +401,16 @@ def main():
                         ("sfdr_thermometer_db", worst_thermometer[1]),
                         ("sfdr_thermometer_seed", MISMATCH_SEEDS[worst_thermometer[0]])]
 
-            # Keep the worst records for the plots, drop the rest
+            # Keep the thermometer encoder's worst seed for the plots
             for encoder in ("tree", "thermometer"):
-                codes = spectrum.read_codes(os.path.join(folder, f"{worst_thermometer[0]}_{encoder}.codes"))
-                np.savetxt(os.path.join(folder, f"worst_{encoder}.codes"), codes[WARMUP:], fmt="%d")
-            for name in MISMATCH_SEEDS:
-                for encoder in ("tree", "thermometer"):
-                    os.remove(os.path.join(folder, f"{name}_{encoder}.codes"))
+                np.savetxt(os.path.join(folder, f"worst_{encoder}.codes"),
+                           records[worst_thermometer[0], encoder], fmt="%d")
 
         # Run the transistor bench's step sequence
-        means = step_means(parameters, noise, folder, levels)
-        names = ["mean_m500_mv", "mean_0_mv", "mean_p500_mv"]
-        if levels != [-0.5, 0.0, 0.5]:
-            names = [f"mean_step{k}_mv" for k in range(1, 4)]
-        figures += list(zip(names, means))
-    except (BenchError, spectrum.SpectrumError, OSError, ValueError, KeyError) as error:
+        means = step_means(parameters, noise, folder, [volts for _, volts in steps])
+        figures += [(name, mean) for (name, _), mean in zip(steps, means)]
+    except (BenchError, loop_post.PostError, spectrum.SpectrumError, OSError, ValueError,
+            KeyError) as error:
         print(f"model_bench: FAILED: {error}", file=sys.stderr)
         return 1
 
