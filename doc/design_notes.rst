@@ -178,8 +178,8 @@ Sinks sized for flicker noise
         - 200/10.66, 66.6/10.66
         - 7.16e-11
         - not run
-        - hold-phase margin 58.5 deg at ss_cold, below the 60 of the row;
-          cmfb - vbn -26.5 mV at tt and -36.9 mV at ss_cold
+        - hold-phase margin 58.5 deg at ss_cold, below the 60 of the row,
+          and cmfb - vbn -26.5 mV at tt and -36.9 mV at ss_cold
       * - 2
         - 140/8, 33.3/5.33
         - 1.10e-10
@@ -570,7 +570,7 @@ with the DAC unit array extracted.
    * - ``encoder``
      - the tree of switching blocks, integer state a block
      - written apart from ``rtl/`` and compared with it by the encoder
-       bench; a thermometer mode
+       bench, with a thermometer mode as well
    * - ``source``
      - the input of the first integrator, signal plus its noise
      - kT/C and OTA1 noise from ``ktc_noise`` and ``ota_noise``, and the
