@@ -35,9 +35,14 @@ Vrs rsts 0 pwl(0 0 792n 0 794n {vdd})
 Rrs rsts rst_n 1k
 Crs rst_n 0 20f
 
+* input multiplexer in normal mode
+Vmx mxs 0 0
+Rzr mxs zero 1k
+Rsw mxs swap 1k
+
 * modulator
 XM vinp vinn clk ibias vrefp vrefn vcm t1 t2 t3 t4 t5 t6 t7 t8
-+ s1 s2 s3 s4 s5 s6 s7 s8 enc_clk vdd 0 modulator
++ s1 s2 s3 s4 s5 s6 s7 s8 enc_clk zero swap vdd 0 modulator
 
 * encoder through d_cosim
 .model encoder_model d_cosim simulation="$ROOT/build/encoder/encoder_cosim.so" delay=0.5n

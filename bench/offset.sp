@@ -29,7 +29,7 @@ Vlo lo 0 0
 * circuit
 XCK clk p1 p1b p1d p1db p2 p2b p2d p2db latch enc_clk vdd 0 clkgen
 XB ibias vbp vbpc vbnc vbn vcmi vdd 0 bias
-XI1 vinp vinn int1p int1n hi hi hi hi lo lo lo lo vcmi vcm vrefp vrefn
+XI1 vinp vinn int1p int1n hi hi hi hi lo lo lo lo lo lo vcmi vcm vrefp vrefn
 + p1 p1b p1d p1db p2 p2b p2d p2db vbp vbpc vbnc vbn vdd 0 integrator1
 XI2 int1p int1n int2p int2n hi hi hi hi lo lo lo lo vcmi vcm vrefp vrefn
 + p1 p1b p1d p1db p2 p2b p2d p2db vbp vbpc vbnc vbn vdd 0 integrator2

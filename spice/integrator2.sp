@@ -1,6 +1,15 @@
 * second integrator
 .subckt integrator2 inp inn outp outn t1 t2 t3 t4 t5 t6 t7 t8 vcmi vcm vrefp vrefn
 + p1 p1b p1d p1db p2 p2b p2d p2db vbp vbpc vbnc vbn vdd vss
+XN inp inn sump sumn outp outn cmfb t1 t2 t3 t4 t5 t6 t7 t8 vcmi vcm vrefp vrefn
++ p1 p1b p1d p1db p2 p2b p2d p2db vbn vdd vss integrator2_network
+XA sumn sump outp outn cmfb vbp vbpc vbnc vbn vdd vss ota2
+.ends
+
+* switches, capacitors and common-mode feedback around the second OTA
+* The stability benches break the loop between this network and the OTA.
+.subckt integrator2_network inp inn sump sumn outp outn cmfb t1 t2 t3 t4 t5 t6 t7 t8 vcmi vcm vrefp vrefn
++ p1 p1b p1d p1db p2 p2b p2d p2db vbn vdd vss
 
 * Cs2, 16 units of Cu2 a side, samples the first integrator during P2
 * 3.80 um square unit: (w + dw)^2 * 2 fF/um^2 = 31.25 fF
@@ -45,8 +54,7 @@ XE8 bp8 bn8 t8 p1d p2d vrefp vrefn vcm vdd vss dac_switch
 XCFp sump outp sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80 m=8 mult=8
 XCFn sumn outn sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80 m=8 mult=8
 
-* amplifier and common-mode feedback
-XA sumn sump outp outn cmfb vbp vbpc vbnc vbn vdd vss ota2
+* common-mode feedback
 XC outp outn cmfb vcm vbn p2 p2b p1 p1b vdd vss cmfb
 
 * estimated wire loads

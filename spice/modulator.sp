@@ -1,13 +1,13 @@
 * second-order 9-level modulator
 .subckt modulator vinp vinn clk ibias vrefp vrefn vcm t1 t2 t3 t4 t5 t6 t7 t8
-+ s1 s2 s3 s4 s5 s6 s7 s8 enc_clk vdd vss
++ s1 s2 s3 s4 s5 s6 s7 s8 enc_clk zero swap vdd vss
 
 * clocks and bias
 XCK clk p1 p1b p1d p1db p2 p2b p2d p2db latch enc_clk vdd vss clkgen
 XB ibias vbp vbpc vbnc vbn vcmi vdd vss bias
 
 * loop filter
-XI1 vinp vinn int1p int1n sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 vcmi vcm vrefp vrefn
+XI1 vinp vinn int1p int1n sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 zero swap vcmi vcm vrefp vrefn
 + p1 p1b p1d p1db p2 p2b p2d p2db vbp vbpc vbnc vbn vdd vss integrator1
 XI2 int1p int1n int2p int2n t1 t2 t3 t4 t5 t6 t7 t8 vcmi vcm vrefp vrefn
 + p1 p1b p1d p1db p2 p2b p2d p2db vbp vbpc vbnc vbn vdd vss integrator2
