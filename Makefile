@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ss_hot ff_cold
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all python test loop sim corners crossed loop-mismatch between model-flash-offsets flash-mismatch plots flow signoff lock clean
+.PHONY: all python test loop sim corners crossed loop-mismatch between sine model-flash-offsets flash-mismatch plots flow signoff lock clean
 
 all: python encoder model gds
 
@@ -62,6 +62,34 @@ between: all
 	sed -e '/^Vip /s/ 1.05)/ 0.955)/' -e '/^Vin /s/ 0.55)/ 0.645)/' bench/loop.sp > $(BETWEEN_OUT)/loop.sp
 	grep -q '0.955)' $(BETWEEN_OUT)/loop.sp && grep -q '0.645)' $(BETWEEN_OUT)/loop.sp
 	signoff sim design/between.toml loop_between model_between --corner tt -j 2 --out $(BETWEEN_OUT)/sim
+
+# Run the loop at tt with a -2 dBFS, 2 kHz sine, at the bench's options and
+# with reltol = 1e-5 and bypass off, outside CI
+SINE_OUT := build/sine
+SINE_CYCLES := 1230
+SINE_INPUT := 2000 0.7943282
+sine: all
+	mkdir -p $(SINE_OUT)
+	$(PYTHON) scripts/loop_deck.py bench/loop.sp $(SINE_OUT)/loop.sp --cycles $(SINE_CYCLES) --sine $(SINE_INPUT)
+	$(PYTHON) scripts/loop_deck.py bench/loop.sp $(SINE_OUT)/loop_fine.sp --cycles $(SINE_CYCLES) --sine $(SINE_INPUT) --fine
+	signoff sim design/sine.toml loop_sine loop_sine_fine --corner tt -j 2 --out $(SINE_OUT)/sim
+
+# Step the loop at tt past full scale and back, outside CI
+# The deck also writes both integrator outputs for the post script.
+OVERLOAD_OUT := build/overload
+OVERLOAD_CYCLES := 352
+OVERLOAD_LEVELS := 0:0,16:1.2,80:0.5
+.PHONY: overload
+overload: all
+	mkdir -p $(OVERLOAD_OUT)
+	$(PYTHON) scripts/loop_deck.py bench/loop.sp $(OVERLOAD_OUT)/loop_levels.sp --cycles $(OVERLOAD_CYCLES) --levels $(OVERLOAD_LEVELS)
+	sed -e '/^linearize /s/$$/ v(xm.int1p) v(xm.int1n) v(xm.int2p) v(xm.int2n)/' \
+		-e '/^wrdata loop_samples.txt /a let int1 = v(xm.int1p) - v(xm.int1n)' \
+		-e '/^wrdata loop_samples.txt /a let int2 = v(xm.int2p) - v(xm.int2n)' \
+		-e '/^wrdata loop_samples.txt /a wrdata loop_swing.txt int1 int2' \
+		$(OVERLOAD_OUT)/loop_levels.sp > $(OVERLOAD_OUT)/loop.sp
+	grep -q '^linearize .*v(xm.int2n)$$' $(OVERLOAD_OUT)/loop.sp && grep -q '^wrdata loop_swing.txt' $(OVERLOAD_OUT)/loop.sp
+	signoff sim design/overload.toml loop_overload --corner tt --out $(OVERLOAD_OUT)/sim
 
 # Run the model at tt with random comparator offsets of seed 3501, outside CI
 model-flash-offsets: all

@@ -88,14 +88,22 @@ def weighted_mean_mv(codes):
     return LSB_MV * float(np.sum(weights * codes)) / float(np.sum(weights))
 
 
-def cycle_sample_times(samples, threshold):
+def cycle_sample_times(samples, threshold, cycles=CYCLES):
     edges = rising_edges(samples["time"], samples["p1"], threshold)
-    if len(edges) != CYCLES:
-        raise PostError(f"found {len(edges)} rising edges of p1, expected {CYCLES}")
+    if len(edges) != cycles:
+        raise PostError(f"found {len(edges)} rising edges of p1, expected {cycles}")
     sample_times = edges + SAMPLE_DELAY
     if sample_times[-1] > samples["time"][-1]:
         raise PostError("the file ends before the last sample point")
     return sample_times
+
+
+def loop_codes(path, vdd, cycles):
+    # Output code of every cycle, from the thermometer at each sample point
+    samples = read_samples(path)
+    progress(f"read {len(samples['time'])} rows from {path}")
+    sample_times = cycle_sample_times(samples, vdd / 2, cycles)
+    return counts_at(samples, T_NAMES, sample_times, vdd / 2) - 4
 
 
 def analyse(path, vdd, steps=STEPS):
