@@ -91,6 +91,17 @@ overload: all
 	grep -q '^linearize .*v(xm.int2n)$$' $(OVERLOAD_OUT)/loop.sp && grep -q '^wrdata loop_swing.txt' $(OVERLOAD_OUT)/loop.sp
 	signoff sim design/overload.toml loop_overload --corner tt --out $(OVERLOAD_OUT)/sim
 
+# Run the loop at tt with +0.5 V in and the input multiplexer in normal, swap
+# and zero mode, one step each, outside CI
+MUX_OUT := build/mux
+MUX_CYCLES := 448
+MUX_MODES := 0:normal,160:swap,304:zero
+.PHONY: mux
+mux: all
+	mkdir -p $(MUX_OUT)
+	$(PYTHON) scripts/loop_deck.py bench/loop.sp $(MUX_OUT)/loop.sp --cycles $(MUX_CYCLES) --levels 0:0.5 --mux $(MUX_MODES)
+	signoff sim design/mux.toml loop_mux --corner tt --out $(MUX_OUT)/sim
+
 # Run the model at tt with random comparator offsets of seed 3501, outside CI
 model-flash-offsets: all
 	signoff sim design/flash_offsets.toml model_flash_offsets --corner tt --out build/flash-offsets

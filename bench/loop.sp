@@ -59,7 +59,7 @@ Aout [s8_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d] [s8 s7 s6 s5 s4 s3 s2 s1] to_leve
 .option bypass=1
 .save v(vdd) v(xm.p1) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8)
 .save v(xm.sel1) v(xm.sel2) v(xm.sel3) v(xm.sel4) v(xm.sel5) v(xm.sel6) v(xm.sel7) v(xm.sel8)
-.save v(xm.int1p) v(xm.int1n) v(xm.int2p) v(xm.int2n) i(Vdd)
+.save v(xm.int1p) v(xm.int1n) v(xm.int2p) v(xm.int2n) i(Vdd) i(Vrp) i(Vrn)
 .control
 set noaskquit
 * keep the default time-step control, which XSPICE devices would tighten to trtol = 1
@@ -72,6 +72,28 @@ meas tran vsup avg v(vdd) from=0 to=218571.7n
 meas tran isup avg i(Vdd) from=0 to=218571.7n
 let power = -1e6*isup*vsup
 echo "supply_power_uw = $&power"
+
+* current drawn from each reference over each step's 128 cycles of codes
+* Each window starts half a cycle early, in the gap before P2, so that the
+* last one ends before the run does. The post script compares the three.
+meas tran irp1 avg i(Vrp) from=15390.86n to=77890.86n
+meas tran irn1 avg i(Vrn) from=15390.86n to=77890.86n
+meas tran irp2 avg i(Vrp) from=85703.36n to=148203.36n
+meas tran irn2 avg i(Vrn) from=85703.36n to=148203.36n
+meas tran irp3 avg i(Vrp) from=156015.86n to=218515.86n
+meas tran irn3 avg i(Vrn) from=156015.86n to=218515.86n
+let vrefp_step1_ua = -1e6*irp1
+let vrefn_step1_ua = -1e6*irn1
+let vrefp_step2_ua = -1e6*irp2
+let vrefn_step2_ua = -1e6*irn2
+let vrefp_step3_ua = -1e6*irp3
+let vrefn_step3_ua = -1e6*irn3
+echo "vrefp_step1_ua = $&vrefp_step1_ua"
+echo "vrefn_step1_ua = $&vrefn_step1_ua"
+echo "vrefp_step2_ua = $&vrefp_step2_ua"
+echo "vrefn_step2_ua = $&vrefn_step2_ua"
+echo "vrefp_step3_ua = $&vrefp_step3_ua"
+echo "vrefn_step3_ua = $&vrefn_step3_ua"
 
 * write the logic levels on a grid of T/16 for the post script
 linearize v(xm.p1) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(xm.sel1) v(xm.sel2) v(xm.sel3) v(xm.sel4) v(xm.sel5) v(xm.sel6) v(xm.sel7) v(xm.sel8)

@@ -1,4 +1,7 @@
 first OTA input-referred noise
+.include spice/integrator1.sp
+.include spice/integrator2.sp
+
 * supplies and references
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
@@ -16,79 +19,70 @@ Vp1 p1s 0 0
 Rp1 p1s p1 100
 Vp1b p1bs 0 {vdd}
 Rp1b p1bs p1b 100
+Vp1d p1ds 0 0
+Rp1d p1ds p1d 100
+Vp1db p1dbs 0 {vdd}
+Rp1db p1dbs p1db 100
 Vp2 p2s 0 {vdd}
 Rp2 p2s p2 100
 Vp2b p2bs 0 0
 Rp2b p2bs p2b 100
+Vp2d p2ds 0 {vdd}
+Rp2d p2ds p2d 100
+Vp2db p2dbs 0 0
+Rp2db p2dbs p2db 100
+
+* logic levels, both DACs at code 0, normal input
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+
+* modulator input at the common mode
+Vip vips 0 {vcm}
+Rip vips vinp 100
+Vin vins 0 {vcm}
+Rin vins vinn 100
 
 XB ibias vbp vbpc vbnc vbn vcmi vdd 0 bias
 
+* first integrator network
+XN vinp vinn sump sumn outp outn cmfb hi hi hi hi lo lo lo lo lo lo vcmi vcm vrefp vrefn
++ p1 p1b p1d p1db p2 p2b p2d p2db vbn vdd 0 integrator1_network
+
 * OTA with a noise input in series with its positive input
 * Rkey is raised to 100 kOhm for the known-answer run at the end.
-Vn gp sump dc 0 ac 1
+Vn gp sumn dc 0 ac 1
 Rkey gp gq 1m
-XO gq sumn outp outn cmfb vbp vbpc vbnc vbn vdd 0 ota
-XCM outp outn cmfb vcm vbn p1 p1b p2 p2b vdd 0 cmfb sc=15.66 sr=11 wsw=1
+XO gq sump outp outn cmfb vbp vbpc vbnc vbn vdd 0 ota
 
-* feedback capacitors, 8 pF
-XCFP outn sump sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
-XCFN outp sumn sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
-
-* Cs1 and DAC1 on a shared top plate, 2 pF each
-XCSP topp sbp sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-XCSN topn sbn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-XDPP topp dpp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XDPN topp dpn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XDNP topn dnp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XDNN topn dnn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-
-* top-plate switches
-X1 topp sump p2 p2b vdd 0 tgate wn=10 wp=10
-X2 topn sumn p2 p2b vdd 0 tgate wn=10 wp=10
-X3 topp vcmi p1 p1b vdd 0 tgate wn=4 wp=4
-X4 topn vcmi p1 p1b vdd 0 tgate wn=4 wp=4
-
-* bottom plates as in P2, DAC at code 0
-X5 sbp vcm p2 p2b vdd 0 tgate wn=20 wp=20
-X6 sbn vcm p2 p2b vdd 0 tgate wn=20 wp=20
-X7 dpp vrefp p2 p2b vdd 0 tgate wn=10 wp=10
-X8 dpn vrefn p2 p2b vdd 0 tgate wn=10 wp=10
-X9 dnp vrefp p2 p2b vdd 0 tgate wn=10 wp=10
-X10 dnn vrefn p2 p2b vdd 0 tgate wn=10 wp=10
-
-* Cs2 sampling, 0.5 pF
-X11 outp c2p p2 p2b vdd 0 tgate wn=4 wp=4
-X12 outn c2n p2 p2b vdd 0 tgate wn=4 wp=4
-XC2P c2p c2tp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XC2N c2n c2tn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-X13 c2tp vcmi p2 p2b vdd 0 tgate wn=4 wp=4
-X14 c2tn vcmi p2 p2b vdd 0 tgate wn=4 wp=4
+* second integrator, the load of the outputs
+XN2 outp outn sum2p sum2n out2p out2n cmfb2 hi hi hi hi lo lo lo lo vcmi vcm vrefp vrefn
++ p1 p1b p1d p1db p2 p2b p2d p2db vbn vdd 0 integrator2_network
+XA2 sum2n sum2p out2p out2n cmfb2 vbp vbpc vbnc vbn vdd 0 ota2
 
 * servos for the floating nodes
-* The summing nodes and the cmfb node have no DC path in the integrating
+* The summing nodes and the cmfb nodes have no DC path in the integrating
 * phase. The servos reach them through 1e12 H, so they hold the operating
 * point of the switched-capacitor loops and are open from 31 Hz up.
-Esp esp 0 vol='v(vcmi) - 0.5*(v(outp) - v(outn))'
+Esp esp 0 vol='v(vcmi) + 0.5*(v(outp) - v(outn))'
 Lsp esp sump 1e12
-Esn esn 0 vol='v(vcmi) + 0.5*(v(outp) - v(outn))'
+Esn esn 0 vol='v(vcmi) - 0.5*(v(outp) - v(outn))'
 Lsn esn sumn 1e12
 Ecf ecf 0 vol='v(vbn) + 0.5*(v(outp) + v(outn)) - v(vcm)'
 Lcf ecf cmfb 1e12
-Rfl1 c2p vcm 1T
-Rfl2 c2n vcm 1T
-Rfl3 c2tp vcmi 1T
-Rfl4 c2tn vcmi 1T
-Rfl5 sbp vcm 1T
-Rfl6 sbn vcm 1T
-Rfl7 dpp vrefp 1T
-Rfl8 dpn vrefn 1T
-Rfl9 dnp vrefp 1T
-Rfl10 dnn vrefn 1T
-Rfl11 topp vcmi 1T
-Rfl12 topn vcmi 1T
+Es2p es2p 0 vol='v(vcmi) + 0.5*(v(out2p) - v(out2n))'
+Ls2p es2p sum2p 1e12
+Es2n es2n 0 vol='v(vcmi) - 0.5*(v(out2p) - v(out2n))'
+Ls2n es2n sum2n 1e12
+Ecf2 ecf2 0 vol='v(vbn) + 0.5*(v(out2p) + v(out2n)) - v(vcm)'
+Lcf2 ecf2 cmfb2 1e12
 
 * temperature in kelvin, for the known answer
 Btk tk 0 v=temper + 273.15
+
+* operating point in fewer gmin steps
+* Steps of 100 in gmin reach the same operating point in about a third of the
+* iterations of the default steps of 10.
+.option gminfactor=100 noopiter
 
 .control
 * use the sparse solver, because KLU breaks the noise analysis
@@ -194,5 +188,8 @@ let gain_squared = (onoise_spectrum[0]/inoise_spectrum[0])^2
 setplot noise8
 let sampled_in_v2 = onoise_total^2/noise7.gain_squared
 echo "sampled_in_v2 = $&sampled_in_v2"
+
+* report the analysis time
+rusage time
 .endc
 .end

@@ -47,7 +47,8 @@ XI1 vinp vinn int1p int1n s1 s2 s3 s4 lo lo lo lo lo lo vcmi vcm vrefp vrefn
 XI2 int1p int1n int2p int2n hi hi hi hi lo lo lo lo vcmi vcm vrefp vrefn
 + p1 p1b p1d p1db p2 p2b p2d p2db vbp vbpc vbnc vbn vdd 0 integrator2
 
-.save v(int1p) v(int1n) v(p2) v(vdd)
+.save v(int1p) v(int1n) v(p2) v(vdd) v(vcmi)
+.save v(xi1.xn.topp) v(xi1.xn.topn) v(xi1.sump) v(xi1.sumn)
 .control
 * stop 1100 ns into the stretched P2, which starts near 14902.5 ns
 tran 1n 16002.5n
@@ -77,6 +78,23 @@ let settle_error_ppm = 1e6*abs(vend - vf)/abs(stepv)
 let p2_width_ns = 1e9*p2_width
 echo "p2_width_ns = $&p2_width_ns"
 echo "settle_error_ppm = $&settle_error_ppm"
+
+* depth of the summing-node kick below ground during the step's P2
+let kick_from = tp2 - 5n
+let kick_to = tp2 + 200n
+meas tran topp_min min v(xi1.xn.topp) from=$&kick_from to=$&kick_to
+meas tran topn_min min v(xi1.xn.topn) from=$&kick_from to=$&kick_to
+meas tran sump_min min v(xi1.sump) from=$&kick_from to=$&kick_to
+meas tran sumn_min min v(xi1.sumn) from=$&kick_from to=$&kick_to
+meas tran vcmi_step find v(vcmi) at=$&tbefore
+let top_min = topp_min + (topn_min - topp_min)*(topn_min lt topp_min)
+let sum_min = sump_min + (sumn_min - sump_min)*(sumn_min lt sump_min)
+let top_plate_min_mv = 1e3*top_min
+let summing_node_min_mv = 1e3*sum_min
+let vcmi_mv = 1e3*vcmi_step
+echo "top_plate_min_mv = $&top_plate_min_mv"
+echo "summing_node_min_mv = $&summing_node_min_mv"
+echo "vcmi_mv = $&vcmi_mv"
 
 * report the analysis time
 rusage time

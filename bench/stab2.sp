@@ -1,4 +1,8 @@
 second integrator loop gain
+.include spice/integrator1.sp
+.include spice/integrator2.sp
+.include spice/flash.sp
+
 * supplies and references
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 1
@@ -16,75 +20,88 @@ Vp1 p1s 0 {vdd}
 Rp1 p1s p1 100
 Vp1b p1bs 0 0
 Rp1b p1bs p1b 100
+Vp1d p1ds 0 {vdd}
+Rp1d p1ds p1d 100
+Vp1db p1dbs 0 0
+Rp1db p1dbs p1db 100
 Vp2 p2s 0 0
 Rp2 p2s p2 100
 Vp2b p2bs 0 {vdd}
 Rp2b p2bs p2b 100
+Vp2d p2ds 0 0
+Rp2d p2ds p2d 100
+Vp2db p2dbs 0 {vdd}
+Rp2db p2dbs p2db 100
+
+* comparator clock, high while P2 is low
+Vlt lts 0 {vdd}
+Rlt lts latch 100
+
+* flash supply, at ground while the latch is high
+* A decided StrongARM leaves its input pairs with source, drain and tail at
+* ground. With the latch held high the comparators are bistable, and the
+* operating point lands on their metastable point, so the flash is unpowered
+* in the integrating configuration to put its input pairs in that state.
+Vfl vfls 0 0
+Rfl vfls vddf 1
+
+* logic levels, both DACs at code 0
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+
+* modulator input at the common mode
+Vip vips 0 {vcm}
+Rip vips vinp 100
+Vin vins 0 {vcm}
+Rin vins vinn 100
 
 XB ibias vbp vbpc vbnc vbn vcmi vdd 0 bias
+
+* first integrator, which drives the sampling switches
+XN1 vinp vinn sum1p sum1n int1p int1n cmfb1 hi hi hi hi lo lo lo lo lo lo vcmi vcm vrefp vrefn
++ p1 p1b p1d p1db p2 p2b p2d p2db vbn vdd 0 integrator1_network
+XA1 sum1n sum1p int1p int1n cmfb1 vbp vbpc vbnc vbn vdd 0 ota
+
+* second integrator network
+XN int1p int1n sump sumn outp outn cmfbn hi hi hi hi lo lo lo lo vcmi vcm vrefp vrefn
++ p1 p1b p1d p1db p2 p2b p2d p2db vbn vdd 0 integrator2_network
 
 * OTA with its inputs broken for double injection
 Vzp gp sump dc 0 ac 0
 Izp 0 gp dc 0 ac 0
 Vzn gn sumn dc 0 ac 0
 Izn 0 gn dc 0 ac 0
-XO gp gn outp outn cmfbo vbp vbpc vbnc vbn vdd 0 ota2
+XO gn gp outp outn cmfbo vbp vbpc vbnc vbn vdd 0 ota2
 
 * common-mode loop broken at the OTA's cmfb pin
-* The second OTA holds in P2, so its refresh capacitors share on P2.
 Vzc cmfbo cmfbn dc 0 ac 0
 Izc 0 cmfbo dc 0 ac 0
-XCM outp outn cmfbn vcm vbn p2 p2b p1 p1b vdd 0 cmfb sc=9.85 sr=6.92 wsw=1
 
-* feedback capacitors, 0.25 pF
-XCFP outn sump sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XCFN outp sumn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-
-* Cs2, 0.5 pF, and DAC2, 0.25 pF, on a shared top plate
-XCSP topp sbp sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XCSN topn sbn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XDPP topp dpp sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-XDPN topp dpn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-XDNP topn dnp sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-XDNN topn dnn sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-
-* top-plate switches
-X1 topp sump p1 p1b vdd 0 tgate wn=2 wp=2
-X2 topn sumn p1 p1b vdd 0 tgate wn=2 wp=2
-X3 topp vcmi p2 p2b vdd 0 tgate wn=2 wp=2
-X4 topn vcmi p2 p2b vdd 0 tgate wn=2 wp=2
-
-* bottom plates as in P1, DAC at code 0
-X5 sbp vcm p1 p1b vdd 0 tgate wn=4 wp=4
-X6 sbn vcm p1 p1b vdd 0 tgate wn=4 wp=4
-X7 dpp vrefp p1 p1b vdd 0 tgate wn=2 wp=2
-X8 dpn vrefn p1 p1b vdd 0 tgate wn=2 wp=2
-X9 dnp vrefp p1 p1b vdd 0 tgate wn=2 wp=2
-X10 dnn vrefn p1 p1b vdd 0 tgate wn=2 wp=2
-
-* flash inputs, estimated wire and gate load
-CFLP outp 0 150f
-CFLN outn 0 150f
+* flash, the load of the outputs
+XF outp outn vrefp vrefn latch q1 q2 q3 q4 q5 q6 q7 q8 vddf 0 flash
 
 * DC paths for floating nodes
-* The servos hold the summing nodes at VCMI and the output common mode at VCM,
+* The servos hold the summing nodes at VCMI and the output common modes at VCM,
 * as the switched-capacitor loops do in steady state. They reach the circuit
 * through 1e12 H, so they set the operating point but open above a hertz and
 * carry no gate leakage error, which a large resistor would.
-Esp esp 0 vol='v(vcmi) - 0.5*(v(outp) - v(outn))'
+Esp esp 0 vol='v(vcmi) + 0.5*(v(outp) - v(outn))'
 Lsp esp sump 1e12
-Esn esn 0 vol='v(vcmi) + 0.5*(v(outp) - v(outn))'
+Esn esn 0 vol='v(vcmi) - 0.5*(v(outp) - v(outn))'
 Lsn esn sumn 1e12
 Ecf ecf 0 vol='v(vbn) + 0.5*(v(outp) + v(outn)) - v(vcm)'
 Lcf ecf cmfbn 1e12
-Rfl5 sbp vcm 1T
-Rfl6 sbn vcm 1T
-Rfl7 dpp vrefp 1T
-Rfl8 dpn vrefn 1T
-Rfl9 dnp vrefp 1T
-Rfl10 dnn vrefn 1T
-Rfl11 topp vcmi 1T
-Rfl12 topn vcmi 1T
+Es1p es1p 0 vol='v(vcmi) + 0.5*(v(int1p) - v(int1n))'
+Ls1p es1p sum1p 1e12
+Es1n es1n 0 vol='v(vcmi) - 0.5*(v(int1p) - v(int1n))'
+Ls1n es1n sum1n 1e12
+Ecf1 ecf1 0 vol='v(vbn) + 0.5*(v(int1p) + v(int1n)) - v(vcm)'
+Lcf1 ecf1 cmfb1 1e12
+
+* operating point in fewer gmin steps
+* Steps of 100 in gmin reach the same operating point in about a third of the
+* iterations of the default steps of 10.
+.option gminfactor=100 noopiter
 
 .control
 * margins of the tail and the input pair
@@ -112,8 +129,14 @@ foreach run 0 1
   if $run = 1
     alter vp1 dc = 0
     alter vp1b dc = $vdd_value
+    alter vp1d dc = 0
+    alter vp1db dc = $vdd_value
     alter vp2 dc = $vdd_value
     alter vp2b dc = 0
+    alter vp2d dc = $vdd_value
+    alter vp2db dc = 0
+    alter vlt dc = 0
+    alter vfl dc = $vdd_value
   end
   alter vzp acmag = 1
   alter vzn acmag = 1
@@ -180,7 +203,7 @@ foreach mode dm cm
       echo "ugf_{$mode}_mhz = $&fu"
       echo "pm_{$mode}_deg = $&pm"
     else
-      echo "stab2: no unity-gain crossing in the $mode loop, $config"
+      echo "Error: stab2 found no unity-gain crossing in the $mode loop, $config"
     end
   end
 end

@@ -782,6 +782,45 @@ the slow corner is not timed with maximum RC nor the fast one with minimum
 RC. The slack left (2.4 ns setup, 0.19 ns hold) is much larger than that
 effect is expected to be, but it was not measured.
 
+Distortion of the transistor loop
+---------------------------------
+
+Third harmonic near -82 dBc at tt
+   Symptom: ``make sine`` runs the transistor loop at tt with a -2 dBFS,
+   2 kHz differential sine (exactly one period in 1024 cycles) for 1230
+   cycles, at the loop bench's own options (default reltol, bypass on).
+   ``scripts/sine_post.py`` filters the codes with a sinc³ of 64, takes the
+   DFT bins of the last whole period and corrects each harmonic by the
+   filter's gain. On an ideal loop in Python the same analysis reads both
+   harmonics below -100 dBc. The transistor loop read the fundamental at
+   -1.997 dBFS, H2 at -97.8 dBc and H3 at -81.8 dBc, with H3 8.5 degrees
+   from the phase that an expansion gives (a compression reads 180
+   degrees), so THD is -81.7 dB. The run took 97.2 minutes of analysis
+   time, on the landed circuit before the multiplexer (commit 3cfdd44). Cause: not
+   found. The first integrator's output holds almost no signal in this loop
+   (both DACs feed back the code), so OTA1's gain against swing acts on
+   shaped noise, while the second integrator carries the signal and its
+   errors reach the input divided by the first integrator's gain (about
+   -32 dB at 2 kHz, -23 dB at 6 kHz). The model's gain-against-swing term
+   of both OTAs, from the ``ota_swing`` deck, is the first check of that.
+   Fix: none yet, and the finding stays open.
+
+Sine run at reltol = 1e-5 out of reach
+   Symptom: the same 1230-cycle run with reltol = 1e-5 and bypass off was
+   stopped after 84 minutes of CPU time with no result. Cause: a 120-cycle
+   copy took 6203 s at those options against 863 s at the bench's own, 7.2
+   times as long, so the whole record would need about 12 hours. The
+   120-cycle pair (``scripts/compare_runs.py``) cannot bound the
+   simulator's error either, because the two runs start from operating
+   points that differ by 0.37 mV on the first integrator and 0.53 mV on
+   the second, and their codes part at cycle 7 of the start-up. Fix:
+   whether the -81.8 dBc is the circuit's or the simulator's is not known.
+   A comparison that could decide it in CI's time would start both
+   tolerances from one saved state, and run about 200 cycles of a sine
+   whose third harmonic lies in the band. Runs: two 120-cycle copies of
+   the loop bench with the multiplexer in normal mode, written by
+   ``scripts/loop_deck.py`` after commit 718bb55.
+
 Simulation time
 ---------------
 

@@ -3,10 +3,14 @@
 module modulator;
 
     localparam real PERIOD = 488.28125;
+    localparam int POINTS = 257;
 
     // Parameters of the corner
     real pole1, coefficient1, settling1;
     real pole2, coefficient2, settling2;
+    real growth1 [POINTS];
+    real growth2 [POINTS];
+    real clip1_low, clip1_high, clip2_low, clip2_high;
     real reference;
     real weight1 [8];
     real weight2 [8];
@@ -27,15 +31,17 @@ module modulator;
 
     source input_samples (.clk(p1), .path(input_path), .first(u), .second(noise2), .count(count));
 
-    integrator first (
+    integrator #(.POINTS(POINTS)) first (
         .clk(p2), .rst_n(rst_n), .pole(pole1), .coefficient(coefficient1),
-        .settling_error(settling1), .sample(u), .feedback(d1), .out(v1)
+        .settling_error(settling1), .pole_growth(growth1), .clip_low(clip1_low),
+        .clip_high(clip1_high), .sample(u), .feedback(d1), .out(v1)
     );
     dac dac1 (.select(sel), .weight(weight1), .reference(reference), .level(d1));
 
-    integrator second (
+    integrator #(.POINTS(POINTS)) second (
         .clk(p1), .rst_n(rst_n), .pole(pole2), .coefficient(coefficient2),
-        .settling_error(settling2), .sample(v1 + noise2), .feedback(d2), .out(v2)
+        .settling_error(settling2), .pole_growth(growth2), .clip_low(clip2_low),
+        .clip_high(clip2_high), .sample(v1 + noise2), .feedback(d2), .out(v2)
     );
     dac dac2 (.select(t), .weight(weight2), .reference(reference), .level(d2));
 
@@ -56,6 +62,7 @@ module modulator;
     int codes_file;
     int thermometer_flag;
     real biggest1 = 0.0, biggest2 = 0.0;
+    real low1 = 0.0, high1 = 0.0, low2 = 0.0, high2 = 0.0;
 
     initial begin
         pole1 = required("pole1");
@@ -64,7 +71,15 @@ module modulator;
         pole2 = required("pole2");
         coefficient2 = required("coefficient2");
         settling2 = required("settling2");
+        clip1_low = required("clip1_low");
+        clip1_high = required("clip1_high");
+        clip2_low = required("clip2_low");
+        clip2_high = required("clip2_high");
         reference = required("reference");
+        for (int k = 0; k < POINTS; k++) begin
+            growth1[k] = required($sformatf("growth1_%0d", k));
+            growth2[k] = required($sformatf("growth2_%0d", k));
+        end
         for (int k = 0; k < 8; k++) begin
             weight1[k] = required($sformatf("weight1_%0d", k));
             weight2[k] = required($sformatf("weight2_%0d", k));
@@ -112,10 +127,18 @@ module modulator;
         $fdisplay(codes_file, "%0d", code);
         biggest1 = (v1 > biggest1) ? v1 : (-v1 > biggest1) ? -v1 : biggest1;
         biggest2 = (v2 > biggest2) ? v2 : (-v2 > biggest2) ? -v2 : biggest2;
+        low1 = (v1 < low1) ? v1 : low1;
+        high1 = (v1 > high1) ? v1 : high1;
+        low2 = (v2 < low2) ? v2 : low2;
+        high2 = (v2 > high2) ? v2 : high2;
         if (count >= samples) begin
             $fclose(codes_file);
             $display("swing1_v = %.4f", biggest1);
             $display("swing2_v = %.4f", biggest2);
+            $display("low1_v = %.4f", low1);
+            $display("high1_v = %.4f", high1);
+            $display("low2_v = %.4f", low2);
+            $display("high2_v = %.4f", high2);
             $finish;
         end
     end

@@ -10,6 +10,7 @@ PERIOD_NS = 488.28125
 FIRST_EDGE_NS = 10.0
 STOP_AFTER_LAST_NS = 300.0
 VCM = 0.8
+MODES = ("normal", "swap", "zero")
 
 
 class DeckError(Exception):
@@ -66,13 +67,66 @@ def parse_levels(text):
     return levels
 
 
-def derive(text, cycles, sine=None, levels=None, fine=False):
+def parse_modes(text):
+    # CYCLE:MODE pairs, the first at cycle 0
+    modes = []
+    for item in text.split(","):
+        cycle, _, mode = item.partition(":")
+        mode = mode.strip().lower()
+        if mode not in MODES:
+            raise DeckError(f"--mux mode '{mode}' is not one of {', '.join(MODES)}")
+        modes.append((int(cycle), mode))
+    if modes[0][0] != 0 or any(b[0] <= a[0] for a, b in zip(modes, modes[1:])):
+        raise DeckError(f"--mux must start at cycle 0 and rise: '{text}'")
+    return modes
+
+
+def mux_sources(modes):
+    # ZERO and SWAP levels, each change taking effect a quarter period before its cycle
+    lines = []
+    for name, node, mode in (("Vzr", "zrs", "zero"), ("Vsw", "sws", "swap")):
+        level = ["0", "{vdd}"]
+        points = ["0", level[modes[0][1] == mode]]
+        for (_, before), (cycle, after) in zip(modes, modes[1:]):
+            edge = FIRST_EDGE_NS + cycle * PERIOD_NS - PERIOD_NS / 4
+            points += [f"{edge:.3f}n", level[before == mode], f"{edge + 2:.3f}n", level[after == mode]]
+        lines.append(f"{name} {node} 0 pwl({' '.join(points)})")
+    return lines + ["Rzr zrs zero 1k", "Rsw sws swap 1k"]
+
+
+def drop_late_windows(lines, stop_ns):
+    # Drop the averages whose window passes the stop, and every line that uses them
+    dropped, kept = set(), []
+    for line in lines:
+        window = re.match(r"\s*meas\s+tran\s+(\w+)\s+avg\s.*\bto=([\d.]+)n\s*$", line, re.I)
+        if window and float(window[2]) > stop_ns:
+            dropped.add(window[1].lower())
+            continue
+        words = {word.lower() for word in re.findall(r"\w+", line)}
+        if dropped & words:
+            defined = re.match(r"\s*let\s+(\w+)\s*=", line, re.I)
+            if defined:
+                dropped.add(defined[1].lower())
+            continue
+        kept.append(line)
+    return kept, sorted(dropped)
+
+
+def derive(text, cycles, sine=None, levels=None, fine=False, modes=None):
     lines = text.splitlines()
     # Drop the Vin source, then put both new sources where Vip was
     if sine is not None or levels is not None:
         sources = sine_sources(*sine) if sine is not None else pwl_sources(levels)
         lines = replace_line(lines, r"Vin\s", [], "Vin source")
         lines = replace_line(lines, r"Vip\s", sources, "Vip source")
+
+    # Drive the input multiplexer by cycle
+    if modes is not None:
+        lines = replace_line(lines, r"\*\s*input multiplexer", ["* input multiplexer by cycle"],
+                             "input multiplexer comment")
+        lines = replace_line(lines, r"Rzr\s", [], "Rzr resistor")
+        lines = replace_line(lines, r"Rsw\s", [], "Rsw resistor")
+        lines = replace_line(lines, r"Vmx\s", mux_sources(modes), "Vmx source")
 
     # Stop after the last cycle
     stop = f"{stop_time_ns(cycles):.1f}n"
@@ -83,6 +137,9 @@ def derive(text, cycles, sine=None, levels=None, fine=False):
             found += count
     if found != 3:
         raise DeckError(f"expected the stop time 218571.7n three times, found it {found} times")
+    lines, dropped = drop_late_windows(lines, stop_time_ns(cycles))
+    if dropped:
+        progress(f"dropped {' '.join(dropped)}, whose windows end after the run")
 
     # Tighten the tolerances and drop bypass
     if fine:
@@ -100,6 +157,7 @@ def main(arguments=None):
                         help="differential sine input of this frequency and amplitude")
     parser.add_argument("--levels", help="differential DC input by cycle, as 0:0,16:1.2,80:0.5")
     parser.add_argument("--fine", action="store_true", help="reltol = 1e-5 and bypass off")
+    parser.add_argument("--mux", help="input multiplexer mode by cycle, as 0:normal,160:swap,304:zero")
     options = parser.parse_args(arguments)
     try:
         if (options.sine is None) == (options.levels is None):
@@ -107,10 +165,13 @@ def main(arguments=None):
         if options.cycles < 20:
             raise DeckError("--cycles must be at least 20")
         levels = parse_levels(options.levels) if options.levels else None
+        modes = parse_modes(options.mux) if options.mux else None
+        if modes and modes[-1][0] >= options.cycles:
+            raise DeckError(f"the last --mux change at cycle {modes[-1][0]} is past the run")
         if options.sine and not (0 < options.sine[1] <= 2.4 and options.sine[0] > 0):
             raise DeckError(f"the sine {options.sine} is out of range")
         with open(options.deck) as handle:
-            text = derive(handle.read(), options.cycles, options.sine, levels, options.fine)
+            text = derive(handle.read(), options.cycles, options.sine, levels, options.fine, modes)
         with open(options.output, "w") as handle:
             handle.write(text)
     except (DeckError, OSError, ValueError) as error:

@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -20,6 +21,9 @@ STEPS = (("mean_m500_mv", -0.5), ("mean_0_mv", 0.0), ("mean_p500_mv", 0.5))
 T_NAMES = [f"t{k}" for k in range(1, 9)]
 SEL_NAMES = [f"sel{k}" for k in range(1, 9)]
 COLUMNS = ["time", "p1"] + T_NAMES + SEL_NAMES
+REFERENCES = ("vrefp", "vrefn")
+LOG_NAME = "run.log"
+REFERENCE_LINE = re.compile(r"^\s*(vref[pn])_step(\d+)_ua\s*=(.*)$", re.I)
 
 
 class PostError(Exception):
@@ -135,6 +139,47 @@ def analyse(path, vdd, steps=STEPS):
     return figures, difference
 
 
+def reference_currents(path, steps=len(STEPS)):
+    # Average current of each reference in each step, as the deck printed it
+    if not os.path.isfile(path):
+        raise PostError(f"no log {path}")
+    found = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            match = REFERENCE_LINE.match(line)
+            if not match:
+                continue
+            key = (match[1].lower(), int(match[2]))
+            if key in found:
+                raise PostError(f"{path}:{number}: {key[0]}_step{key[1]}_ua is printed twice")
+            try:
+                value = float(match[3])
+            except ValueError:
+                raise PostError(f"{path}:{number}: cannot parse '{line.strip()}'") from None
+            if not math.isfinite(value):
+                raise PostError(f"{path}:{number}: {key[0]}_step{key[1]}_ua is not finite")
+            found[key] = value
+
+    # Every reference in every step, and nothing else
+    expected = [(reference, step) for reference in REFERENCES for step in range(1, steps + 1)]
+    missing = [f"{reference}_step{step}_ua" for reference, step in expected if (reference, step) not in found]
+    if missing:
+        raise PostError(f"{path} lacks {' '.join(missing)}")
+    extra = sorted(set(found) - set(expected))
+    if extra:
+        raise PostError(f"{path} prints {extra[0][0]}_step{extra[0][1]}_ua, expected {steps} steps")
+    return {reference: [found[(reference, step)] for step in range(1, steps + 1)]
+            for reference in REFERENCES}
+
+
+def spread_pct(values):
+    # Largest deviation from the mean, in percent of the mean
+    mean = sum(values) / len(values)
+    if mean == 0:
+        raise PostError("the mean current is zero")
+    return 100.0 * max(abs(value - mean) for value in values) / abs(mean)
+
+
 def step_table(text):
     # Name the means by step number when the levels are not the standard ones
     if text is None:
@@ -161,7 +206,14 @@ def main(arguments=None):
         if not folder:
             raise PostError("SIGNOFF_DIR is not set")
         figures, difference = analyse(os.path.join(folder, "loop_samples.txt"), vdd, steps)
-    except (PostError, ValueError) as error:
+
+        # Compare the reference currents of the steps
+        currents = reference_currents(os.path.join(folder, LOG_NAME), len(steps))
+        for reference, values in currents.items():
+            spread = spread_pct(values)
+            progress(f"{reference} current by step: {' '.join(f'{value:.4f}' for value in values)} uA")
+            figures.append((f"{reference}_current_spread_pct", spread))
+    except (PostError, ValueError, OSError) as error:
         print(f"loop_post: FAILED: {error}", file=sys.stderr)
         return 1
 

@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop_post  # noqa: E402
+import overload_post  # noqa: E402
 import spectrum  # noqa: E402
 
 MODEL = "build/model/modulator"
@@ -30,6 +31,32 @@ STEP_NOISE_SEED = 2613
 MISMATCH_SEEDS = {f"mismatch{k:02d}": 7000 + k for k in range(1, 21)}
 MISMATCH_SIGMA = 0.01 / 3
 FLASH_OFFSET_SEED = 3501
+STABLE_NOISE_SEED = 2614
+OVERLOAD_NOISE_SEED = 2615
+
+# Gain against output swing
+# Each integrator's pole error is tabled at POINTS outputs between its OTA's
+# clip levels, as the model's integrator module expects. An integrator stays
+# inside its OTA's range while the gain there is within RANGE_DB of mid-range.
+POINTS = 257
+RANGE_DB = 20.0
+SATURATED_DB = 40.0
+GAIN_AT_V = 0.9
+SWING_TABLES = {ota: (f"{ota}_swing_low.txt", f"{ota}_swing_high.txt") for ota in ("ota1", "ota2")}
+SWING_COLUMNS = ("vod", "vid", "gain_db")
+SWING_START_V = 0.02
+
+# Largest stable sine, raised from -2 dBFS in 0.1 dB steps
+STABLE_START_DBFS = -2.0
+STABLE_STEP_DB = 0.1
+STABLE_STEPS = 40
+
+# Overload record after the input returns
+OVERLOAD_TAIL = 1024
+
+# Ideal integrators: no clip, and the architecture's OTA range of +-0.9 V
+IDEAL_CLIP = 100.0
+IDEAL_RANGE = (-0.9, 0.9)
 
 # Summing-node capacitance besides the switched capacitors, a side
 # It only scales the tiny pole error, so estimates serve: OTA1's input pair
@@ -45,6 +72,7 @@ DECKS = {
     "caps": "bench/dac_caps.sp",
     "noise": "bench/ota_noise.sp",
     "ktc": "bench/ktc_noise.sp",
+    "swing": "bench/ota_swing.sp",
 }
 PARENTS = ("spice/integrator1.sp", "spice/integrator2.sp")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -164,6 +192,90 @@ def check_thresholds(thresholds):
         raise BenchError(f"the flash thresholds are not a quantizer: {thresholds}")
 
 
+def read_swing_half(path):
+    # Differential output, input and small-signal gain along one sweep from zero
+    if not os.path.isfile(path):
+        raise BenchError(f"no swing table {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle.read().splitlines() if line.strip()]
+    if not lines:
+        raise BenchError(f"{path} is empty")
+    names = [loop_post.column_name(name) for name in lines[0]]
+    missing = [name for name in SWING_COLUMNS if name not in names]
+    if missing:
+        raise BenchError(f"{path} lacks columns {' '.join(missing)}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: cannot parse '{' '.join(fields)}'") from None
+    data = np.array(rows, dtype=float).reshape(-1, len(names))
+    if len(data) < 20 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path} holds {len(data)} rows or values that are not finite")
+    return {name: data[:, names.index(name)] for name in SWING_COLUMNS}
+
+
+def read_swing_table(low_path, high_path):
+    # Join the ramps to each end at their common start, in rising output
+    # Rows within SWING_START_V of zero are dropped, because the slope there
+    # still holds the ramp's start.
+    low, high = read_swing_half(low_path), read_swing_half(high_path)
+    if abs(low["vod"][0] - high["vod"][0]) > 1e-6:
+        raise BenchError(f"{low_path} and {high_path} do not start at the same point")
+    table = {name: np.concatenate([low[name][::-1], high[name][1:]]) for name in SWING_COLUMNS}
+    keep = np.abs(table["vod"]) >= SWING_START_V
+    table = {name: values[keep] for name, values in table.items()}
+    if np.any(np.diff(table["vod"]) <= 0):
+        raise BenchError(f"{low_path} and {high_path}: the output does not rise along the sweep")
+    return table
+
+
+def swing_terms(table, loop_gain_db, points=POINTS, drop_db=RANGE_DB):
+    # Clip levels, the range within drop_db of mid-range gain, and the pole error growth
+    output, gain_db = table["vod"], table["gain_db"]
+    clip_low, clip_high = float(output[0]), float(output[-1])
+    if not clip_low < 0 < clip_high:
+        raise BenchError(f"the sweep from {clip_low:.3f} to {clip_high:.3f} V does not cross zero")
+    mid_db = float(np.interp(0.0, output, gain_db))
+    if max(gain_db[0], gain_db[-1]) > mid_db - SATURATED_DB:
+        raise BenchError(f"the sweep ends {mid_db - max(gain_db[0], gain_db[-1]):.1f} dB below "
+                         f"mid-range gain, so the OTA is not saturated there")
+
+    # Walk out from mid-range to the first point below the range
+    threshold = mid_db - drop_db
+    middle = int(np.searchsorted(output, 0.0))
+    edges = []
+    for indices in (range(middle, -1, -1), range(middle - 1, len(output))):
+        inside = None
+        for index in indices:
+            if gain_db[index] < threshold:
+                if inside is None:
+                    raise BenchError("the gain next to mid-range is already outside the range")
+                fraction = (gain_db[inside] - threshold) / (gain_db[inside] - gain_db[index])
+                edges.append(float(output[inside] + fraction * (output[index] - output[inside])))
+                break
+            inside = index
+        else:
+            raise BenchError("the gain never falls by the range limit")
+
+    # Pole error against mid-range: (T0 + 1)/(T0 g + 1) with g the relative gain
+    loop_gain = 10 ** (loop_gain_db / 20)
+    grid = np.linspace(clip_low, clip_high, points)
+    relative = 10 ** ((np.interp(grid, output, gain_db) - mid_db) / 20)
+    growth = (loop_gain + 1) / (loop_gain * relative + 1)
+    return {
+        "clip_low": clip_low, "clip_high": clip_high,
+        "range_low": edges[0], "range_high": edges[1],
+        "gain_mid_db": mid_db,
+        "gain_low_db": float(np.interp(-GAIN_AT_V, output, gain_db)),
+        "gain_high_db": float(np.interp(GAIN_AT_V, output, gain_db)),
+        "growth": [float(value) for value in growth],
+    }
+
+
 def characterise(folder, header, netlist):
     figures = {name: run_deck(name, deck, folder, header, netlist) for name, deck in DECKS.items()}
     parents = os.path.join(folder, "parents_source.sp")
@@ -194,6 +306,16 @@ def characterise(folder, header, netlist):
     crossover2 = 1e6 * first(figures, "stab2", "ugf_dm_mhz")
     settling2 = math.exp(-2 * math.pi * crossover2 * phase)
 
+    # Gain against output swing, checked against the deck's own reading
+    swings = {}
+    for name, stab in (("ota1", "stab1"), ("ota2", "stab2")):
+        table = read_swing_table(*[os.path.join(folder, path) for path in SWING_TABLES[name]])
+        swings[name] = swing_terms(table, first(figures, stab, "t0_dm_db"))
+        printed = first(figures, "swing", f"{name}_gain_mid_db")
+        if abs(printed - swings[name]["gain_mid_db"]) > 0.1:
+            raise BenchError(f"the {name} table gives {swings[name]['gain_mid_db']:.2f} dB at "
+                             f"mid-range, the deck printed {printed:.2f} dB")
+
     # Thresholds
     thresholds = [1e-3 * first(figures, "flash", f"th{k}_mv") for k in range(1, 9)]
     if first(figures, "flash", "missing_samples") != 0:
@@ -222,6 +344,11 @@ def characterise(folder, header, netlist):
     parameters = {
         "pole1": pole1, "coefficient1": coefficient1, "settling1": settling1,
         "pole2": pole2, "coefficient2": coefficient2, "settling2": settling2,
+        "clip1": (swings["ota1"]["clip_low"], swings["ota1"]["clip_high"]),
+        "clip2": (swings["ota2"]["clip_low"], swings["ota2"]["clip_high"]),
+        "growth1": swings["ota1"]["growth"], "growth2": swings["ota2"]["growth"],
+        "range1": (swings["ota1"]["range_low"], swings["ota1"]["range_high"]),
+        "range2": (swings["ota2"]["range_low"], swings["ota2"]["range_high"]),
         "reference": float(environment("SIGNOFF_VREFP")) - float(environment("SIGNOFF_VREFN")),
         "weights1": [unit / cs1 for unit in units1],
         "weights2": [unit / cs2 for unit in units2],
@@ -250,6 +377,16 @@ def characterise(folder, header, netlist):
         "ktc_error_pct": 100 * ktc_error,
         "ktc_switch_ratio": first(figures, "ktc", "ktc_switches_v2") / ktc,
     }
+    for name, terms in swings.items():
+        report.update({
+            f"{name}_gain_mid_db": terms["gain_mid_db"],
+            f"{name}_gain_m900_db": terms["gain_low_db"],
+            f"{name}_gain_p900_db": terms["gain_high_db"],
+            f"{name}_range_low_v": terms["range_low"],
+            f"{name}_range_high_v": terms["range_high"],
+            f"{name}_clip_low_v": terms["clip_low"],
+            f"{name}_clip_high_v": terms["clip_high"],
+        })
     return parameters, noise, report
 
 
@@ -257,6 +394,9 @@ def ideal_parameters():
     return {
         "pole1": 1.0, "coefficient1": 0.25, "settling1": 0.0,
         "pole2": 1.0, "coefficient2": 2.0, "settling2": 0.0,
+        "clip1": (-IDEAL_CLIP, IDEAL_CLIP), "clip2": (-IDEAL_CLIP, IDEAL_CLIP),
+        "growth1": [1.0] * POINTS, "growth2": [1.0] * POINTS,
+        "range1": IDEAL_RANGE, "range2": IDEAL_RANGE,
         "reference": 1.0,
         "weights1": [0.25] * 8,
         "weights2": [0.125] * 8,
@@ -292,6 +432,13 @@ def run_model(folder, name, parameters, signal, noise_pair, thermometer):
     arguments = [os.path.abspath(MODEL)]
     for key in ("pole1", "coefficient1", "settling1", "pole2", "coefficient2", "settling2", "reference"):
         arguments.append(f"+{key}={parameters[key]:.12e}")
+    for stage in (1, 2):
+        low, high = parameters[f"clip{stage}"]
+        arguments += [f"+clip{stage}_low={low:.12e}", f"+clip{stage}_high={high:.12e}"]
+        if len(parameters[f"growth{stage}"]) != POINTS:
+            raise BenchError(f"growth{stage} holds {len(parameters[f'growth{stage}'])} points, not {POINTS}")
+        arguments += [f"+growth{stage}_{k}={value:.12e}"
+                      for k, value in enumerate(parameters[f"growth{stage}"])]
     for k in range(8):
         arguments.append(f"+weight1_{k}={parameters['weights1'][k]:.12e}")
         arguments.append(f"+weight2_{k}={parameters['weights2'][k]:.12e}")
@@ -302,20 +449,72 @@ def run_model(folder, name, parameters, signal, noise_pair, thermometer):
     if result.returncode != 0 or "$finish" not in result.stdout + result.stderr:
         raise BenchError(f"model run {name} failed: {(result.stdout + result.stderr)[-400:]}")
     os.remove(input_path)
-    swings = dict(re.findall(r"^(swing\d_v) = (\S+)", result.stdout, re.M))
+    swings = {key: float(value) for key, value
+              in re.findall(r"^((?:swing|low|high)\d_v) = (\S+)", result.stdout, re.M)}
+    if len(swings) != 6:
+        raise BenchError(f"model run {name} printed {len(swings)} of its 6 swing figures")
     return spectrum.read_codes(codes_path, expect=len(signal)), swings
 
 
-def sine_record(parameters, noise_pair, folder, name, weights1=None, thermometer=False):
+def sine_record(parameters, noise_pair, folder, name, weights1=None, thermometer=False,
+                amplitude=AMPLITUDE):
     # Every record takes the same noise, drawn once by the caller
     signal_bin = spectrum.coherent_bin(spectrum.FREQUENCY, COUNT, SAMPLE_RATE)
     index = np.arange(COUNT + WARMUP)
-    signal = AMPLITUDE * np.sin(2 * np.pi * signal_bin * index / COUNT)
+    signal = amplitude * np.sin(2 * np.pi * signal_bin * index / COUNT)
     run = dict(parameters)
     if weights1 is not None:
         run["weights1"] = weights1
     codes, swings = run_model(folder, name, run, signal, noise_pair, thermometer)
     return codes[WARMUP:], signal_bin, swings
+
+
+def inside_ranges(swings, parameters):
+    # Both integrators' extremes strictly inside their OTA's range
+    return all(parameters[f"range{stage}"][0] < swings[f"low{stage}_v"]
+               and swings[f"high{stage}_v"] < parameters[f"range{stage}"][1] for stage in (1, 2))
+
+
+def stable_amplitude(parameters, noise, folder):
+    """Largest sine level (dBFS) on a 0.1 dB grid whose integrators stay inside their ranges.
+
+    The sine is the nominal record's, with its own noise seed. Levels rise from
+    -2 dBFS until the first that leaves a range, or fall from there until one
+    stays inside. Returns the level and whether the grid ran out first.
+    """
+    noise_pair = noise_samples(noise, COUNT + WARMUP, STABLE_NOISE_SEED)
+
+    def stays(level):
+        _, _, swings = sine_record(parameters, noise_pair, folder, "stable",
+                                   amplitude=10 ** (level / 20))
+        inside = inside_ranges(swings, parameters)
+        progress(f"sine at {level:+.1f} dBFS: first integrator {swings['low1_v']:+.3f} to "
+                 f"{swings['high1_v']:+.3f} V, second {swings['low2_v']:+.3f} to "
+                 f"{swings['high2_v']:+.3f} V, {'inside' if inside else 'outside'} the ranges")
+        return inside
+
+    levels = [round(STABLE_START_DBFS + STABLE_STEP_DB * k, 1) for k in range(STABLE_STEPS + 1)]
+    if stays(levels[0]):
+        for below, level in zip(levels, levels[1:]):
+            if not stays(level):
+                return below, False
+        return levels[-1], True
+    for level in [round(STABLE_START_DBFS - STABLE_STEP_DB * k, 1) for k in range(1, STABLE_STEPS + 1)]:
+        if stays(level):
+            return level, False
+    raise BenchError(f"no sine from {levels[0]:+.1f} down to {level:+.1f} dBFS keeps the "
+                     f"integrators inside their ranges")
+
+
+def overload_recovery(parameters, noise, folder):
+    # The transistor run's sequence with a longer tail
+    signal = overload_post.overload_input(overload_post.RETURN_CYCLE + OVERLOAD_TAIL)
+    codes, swings = run_model(folder, "overload", parameters, signal,
+                              noise_samples(noise, len(signal), OVERLOAD_NOISE_SEED), False)
+    means = overload_post.window_means(codes)
+    progress(f"overload: first window {means[0]:.2f} mV, last {means[-1]:.2f} mV, second "
+             f"integrator {swings['low2_v']:+.3f} to {swings['high2_v']:+.3f} V")
+    return overload_post.recovery_cycles(codes), overload_post.saturated_cycles(codes)
 
 
 def step_means(parameters, noise, folder, levels):
@@ -350,7 +549,7 @@ def main():
         steps = loop_post.step_table(options.levels)
 
         # Characterise the blocks
-        figures = []
+        figures, failures = [], []
         if options.ideal:
             parameters, noise = ideal_parameters(), None
             progress("ideal parameters: infinite gain, no mismatch, no noise")
@@ -379,6 +578,24 @@ def main():
                     ("sfdr_db", spectrum.sfdr_db(codes, signal_bin, band))]
         figures += [(key, float(value)) for key, value in sorted(swings.items())]
         progress(f"nominal record: SNDR {sndr:.2f} dB")
+
+        # Run the same record with the mid-range gain at every output
+        constant = dict(parameters, growth1=[1.0] * POINTS, growth2=[1.0] * POINTS)
+        codes, _, _ = sine_record(constant, sine_noise, folder, "constant_gain")
+        figures.append(("sndr_constant_gain_db", spectrum.sndr_db(codes, signal_bin, band)))
+        os.remove(os.path.join(folder, "constant_gain.codes"))
+
+        # Find the largest stable sine and the overload recovery
+        level, top = stable_amplitude(parameters, noise, folder)
+        if top:
+            progress(f"every sine up to {level:+.1f} dBFS, the top of the search, stays inside")
+        figures.append(("max_stable_dbfs", level))
+        recovery, saturated = overload_recovery(parameters, noise, folder)
+        figures.append(("overload_saturated_cycles", saturated))
+        if recovery is None:
+            failures.append("the loop has not recovered from the overload by the end of its record")
+        else:
+            figures.append(("overload_recovery_cycles", recovery))
 
         # Run each mismatch seed with the tree and the thermometer encoder
         if not options.ideal:
@@ -420,7 +637,9 @@ def main():
     figures.append(("model_cpu_min", minutes))
     for name, value in figures:
         print(f"{name} = {value:.6g}")
-    return 0
+    for failure in failures:
+        print(f"model_bench: FAILED: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ XARR topp topn bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 bn1 bn2 bn3 bn4 bn5 bn6 bn7 bn8 s
 
 * input sampling on P1D, normal or swapped, bottom plates to VCM on P2D
 * In zero mode the VCM switches stay closed and no input switch closes.
-XMX zero swap p1d p2d in inb sw swb cm cmb vdd vss mux_logic
+XMX zero swap p1d p2d p2db in inb sw swb cm cmb vdd vss mux_logic
 XSIp vinp sp in inb vdd vss tgate wn=8 wp=8
 XSIn vinn sn in inb vdd vss tgate wn=8 wp=8
 XSWp vinn sp sw swb vdd vss tgate wn=8 wp=8

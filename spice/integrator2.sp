@@ -15,10 +15,13 @@ XA sumn sump outp outn cmfb vbp vbpc vbnc vbn vdd vss ota2
 * 3.80 um square unit: (w + dw)^2 * 2 fF/um^2 = 31.25 fF
 XCSp topp sp sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80 m=16 mult=16
 XCSn topn sn sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80 m=16 mult=16
+* 4/4: 4.8 kOhm at worst at ss_cold over the first integrator's swing, about 3 ns with XTI and Cs2
 XSIp inp sp p2d p2db vdd vss tgate wn=4 wp=4
 XSIn inn sn p2d p2db vdd vss tgate wn=4 wp=4
+* 4/4 at VCM: in series with Cs2 in the P1 loop, a pole near 50 MHz at ss_cold, above the crossover
 XSCp sp vcm p1d p1db vdd vss tgate wn=4 wp=4
 XSCn sn vcm p1d p1db vdd vss tgate wn=4 wp=4
+* 4/1: the NMOS alone conducts near VCMI, about 0.9 kOhm at ss_cold, and the PMOS is off there
 XTIp topp vcmi p2 p2b vdd vss tgate wn=4 wp=1
 XTIn topn vcmi p2 p2b vdd vss tgate wn=4 wp=1
 XTSp topp sump p1 p1b vdd vss tgate wn=4 wp=1
@@ -55,7 +58,11 @@ XCFp sump outp sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80 m=8 mult=8
 XCFn sumn outn sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80 m=8 mult=8
 
 * common-mode feedback
-XC outp outn cmfb vcm vbn p2 p2b p1 p1b vdd vss cmfb
+* 4 Cu2 units of sense cap (sc = 7.75 um, 125 fF): 490 fF on the outputs held the
+* P1 crossover to 4.3 MHz at ss_hot, and less loses CM loop gain to the 1 pF of
+* sink gates on cmfb. Refresh caps of 2 units (sr = 5.44 um) cut a CM error to
+* two thirds a cycle. 1 um switches: 19 kOhm and 1.2 ns at ss_cold, least injection.
+XC outp outn cmfb vcm vbn p2 p2b p1 p1b vdd vss cmfb sc=7.75 sr=5.44 wsw=1
 
 * estimated wire loads
 Cw1 sump vss 20f

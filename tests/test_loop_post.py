@@ -59,12 +59,25 @@ def write_samples(folder, t_counts, sel_counts=None, late_t_counts=None, vdd=1.8
     return path
 
 
-def run(folder, vdd="1.8"):
+def write_log(folder, vrefp=(18.0, 18.0, 18.0), vrefn=(-17.5, -17.5, -17.5), lines=None):
+    """Write the reference current lines of a loop run's log."""
+    if lines is None:
+        lines = ["Total analysis time (seconds) = 1500"]
+        for step, (plus, minus) in enumerate(zip(vrefp, vrefn), start=1):
+            lines += [f"vrefp_step{step}_ua = {plus!r}", f"vrefn_step{step}_ua = {minus!r}"]
+    path = Path(folder) / "run.log"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(folder, vdd="1.8", arguments=()):
+    if not (Path(folder) / "run.log").exists():
+        write_log(folder)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     environment.pop("SIGNOFF_VDD", None)
     if vdd is not None:
         environment["SIGNOFF_VDD"] = vdd
-    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
+    result = subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT, env=environment,
                             capture_output=True, text=True, timeout=120)
     figures = {}
     for line in result.stdout.splitlines():
@@ -226,12 +239,10 @@ def test_wrong_cycle_count_fails(tmp_path, cycles):
 
 def test_levels_rename_the_means(tmp_path):
     write_samples(tmp_path, step_codes([np.full(128, 4), np.full(128, 4), np.full(128, 5)]))
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
-    result = subprocess.run([sys.executable, str(SCRIPT), "--levels=-0.5,0,0.31"], cwd=ROOT,
-                            env=environment, capture_output=True, text=True, timeout=120)
+    result, figures = run(tmp_path, arguments=["--levels=-0.5,0,0.31"])
     assert result.returncode == 0, result.stderr
-    assert "mean_step3_mv = 250.0" in result.stdout
-    assert "mean_p500_mv" not in result.stdout
+    assert figures["mean_step3_mv"] == 250.0
+    assert "mean_p500_mv" not in figures
 
 
 def test_levels_of_wrong_length_fail(tmp_path):
@@ -240,3 +251,100 @@ def test_levels_of_wrong_length_fail(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), "--levels=0,0.31"], cwd=ROOT,
                             env=environment, capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
+
+
+# Reference currents
+
+def test_equal_currents_give_no_spread(tmp_path):
+    write_samples(tmp_path, step_codes([-2, 0, 2]) + 4)
+    result, figures = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["vrefp_current_spread_pct"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["vrefn_current_spread_pct"] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("vrefp", [(18.0, 18.0, 18.18), (18.18, 18.0, 18.0), (18.0, 18.18, 18.0)])
+def test_spread_is_worst_step_against_mean(tmp_path, vrefp):
+    # Mean 18.06, worst 0.12 away, wherever the odd step stands
+    write_samples(tmp_path, step_codes([-2, 0, 2]) + 4)
+    write_log(tmp_path, vrefp=vrefp)
+    result, figures = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["vrefp_current_spread_pct"] == pytest.approx(100 * 0.12 / 18.06, rel=1e-9)
+    assert figures["vrefn_current_spread_pct"] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("vrefn", [(-17.0, -18.0, -19.0), (-19.0, -18.0, -17.0)])
+def test_negative_currents_spread_against_magnitude(tmp_path, vrefn):
+    write_samples(tmp_path, step_codes([-2, 0, 2]) + 4)
+    write_log(tmp_path, vrefn=vrefn)
+    result, figures = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["vrefn_current_spread_pct"] == pytest.approx(100 / 18, rel=1e-9)
+    assert figures["vrefp_current_spread_pct"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_spread_with_levels(tmp_path):
+    write_samples(tmp_path, step_codes([2, -2, 0]) + 4)
+    write_log(tmp_path, vrefp=(20.0, 20.0, 21.5))
+    result, figures = run(tmp_path, arguments=["--levels=0.5,-0.5,0"])
+    assert result.returncode == 0, result.stderr
+    assert figures["mean_step2_mv"] == pytest.approx(-500.0, abs=1e-9)
+    assert figures["vrefp_current_spread_pct"] == pytest.approx(100 * 1.0 / 20.5, rel=1e-9)
+
+
+def test_missing_log_fails(tmp_path):
+    write_samples(tmp_path, step_codes([-2, 0, 2]) + 4)
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "no log" in result.stderr
+    assert result.stdout == ""
+
+
+def test_missing_step_current_fails(tmp_path):
+    write_samples(tmp_path, step_codes([-2, 0, 2]) + 4)
+    lines = write_log(tmp_path).read_text().splitlines()
+    write_log(tmp_path, lines=[line for line in lines if not line.startswith("vrefn_step3")])
+    result, figures = run(tmp_path)
+    assert_fails(result, figures, "lacks vrefn_step3_ua")
+
+
+def test_garbled_current_fails(tmp_path):
+    write_samples(tmp_path, step_codes([-2, 0, 2]) + 4)
+    lines = write_log(tmp_path).read_text().splitlines()
+    write_log(tmp_path, lines=[line.replace("18.0", "$&vrefp_step2_ua") if "vrefp_step2" in line
+                               else line for line in lines])
+    result, figures = run(tmp_path)
+    assert_fails(result, figures, "cannot parse")
+
+
+def test_nan_current_fails(tmp_path):
+    write_samples(tmp_path, step_codes([-2, 0, 2]) + 4)
+    write_log(tmp_path, vrefp=(18.0, float("nan"), 18.0))
+    result, figures = run(tmp_path)
+    assert_fails(result, figures, "not finite")
+
+
+def test_current_printed_twice_fails(tmp_path):
+    write_samples(tmp_path, step_codes([-2, 0, 2]) + 4)
+    lines = write_log(tmp_path).read_text().splitlines()
+    write_log(tmp_path, lines=lines + ["vrefp_step1_ua = 18.0"])
+    result, figures = run(tmp_path)
+    assert_fails(result, figures, "printed twice")
+
+
+def test_fourth_step_current_fails(tmp_path):
+    write_samples(tmp_path, step_codes([-2, 0, 2]) + 4)
+    lines = write_log(tmp_path).read_text().splitlines()
+    write_log(tmp_path, lines=lines + ["vrefp_step4_ua = 18.0"])
+    result, figures = run(tmp_path)
+    assert_fails(result, figures, "expected 3 steps")
+
+
+def test_zero_mean_current_fails(tmp_path):
+    write_samples(tmp_path, step_codes([-2, 0, 2]) + 4)
+    write_log(tmp_path, vrefp=(1.0, -1.0, 0.0))
+    result, figures = run(tmp_path)
+    assert_fails(result, figures, "mean current is zero")

@@ -134,3 +134,187 @@ def test_ideal_steps_between_levels_average_the_input(tmp_path):
         os.chdir(cwd)
     assert means[2] == pytest.approx(310.0, abs=5.0)
     assert means[2] != pytest.approx(250.0, abs=20.0)
+
+
+# Gain against output swing
+
+def swing_table(low=-1.2, high=1.2, peak_db=80.0, fall_db=50.0, count=121):
+    """OTA table whose gain falls by fall_db, quadratically, from 0 V to each clip level."""
+    output = np.linspace(low, high, count)
+    ends = np.where(output < 0, -low, high)
+    return {"vod": output, "vid": output / 1e4, "gain_db": peak_db - fall_db * (output / ends) ** 2}
+
+
+def write_table(folder, table, header="v-sweep vod vid gain_db"):
+    """Write the table as the deck does, in two sweeps that start at the middle row."""
+    middle = len(table["vod"]) // 2
+    paths = []
+    for side, rows in (("low", slice(middle, None, -1)), ("high", slice(middle, None))):
+        columns = [table["vod"][rows], table["vid"][rows], table["gain_db"][rows]]
+        path = folder / f"ota1_swing_{side}.txt"
+        np.savetxt(path, np.column_stack([columns[0]] + columns), header=header, comments="")
+        paths.append(str(path))
+    return paths
+
+
+def test_range_edges_and_clips_of_a_known_table():
+    terms = model_bench.swing_terms(swing_table(), 60.0)
+    edge = 1.2 * math.sqrt(20 / 50)
+    assert terms["range_low"] == pytest.approx(-edge, abs=2e-3)
+    assert terms["range_high"] == pytest.approx(edge, abs=2e-3)
+    assert (terms["clip_low"], terms["clip_high"]) == (-1.2, 1.2)
+    assert terms["gain_mid_db"] == pytest.approx(80.0)
+    assert terms["gain_high_db"] == pytest.approx(80 - 50 * 0.75 ** 2, abs=0.05)
+
+
+def test_uneven_table_keeps_each_side():
+    for low, high in ((-1.2, 0.6), (-0.6, 1.2)):
+        terms = model_bench.swing_terms(swing_table(low, high), 60.0)
+        assert terms["range_low"] == pytest.approx(low * math.sqrt(0.4), abs=2e-3)
+        assert terms["range_high"] == pytest.approx(high * math.sqrt(0.4), abs=2e-3)
+        assert (terms["clip_low"], terms["clip_high"]) == (low, high)
+
+
+def test_pole_error_growth_follows_the_gain():
+    terms = model_bench.swing_terms(swing_table(fall_db=60.0), 60.0)
+    growth = terms["growth"]
+    assert len(growth) == model_bench.POINTS
+    assert growth[128] == pytest.approx(1.0)
+    # 20 dB down at 1.2 sqrt(1/3) V; grid points are 9.4 mV apart
+    grid = np.linspace(-1.2, 1.2, model_bench.POINTS)
+    relative = 10 ** (-60 * (grid / 1.2) ** 2 / 20)
+    assert growth == pytest.approx(list(1001 / (1000 * relative + 1)), rel=2e-3)
+    assert growth[0] == pytest.approx(1001 / 2, rel=1e-3)
+
+
+def test_unsaturated_sweep_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.swing_terms(swing_table(fall_db=30.0), 60.0)
+
+
+def test_table_is_read_by_column_name(tmp_path):
+    table = swing_table(-1.1, 1.3)
+    read = model_bench.read_swing_table(*write_table(tmp_path, table))
+    kept = np.abs(table["vod"]) >= model_bench.SWING_START_V
+    assert read["vod"] == pytest.approx(table["vod"][kept])
+    assert read["gain_db"] == pytest.approx(table["gain_db"][kept])
+
+
+@pytest.mark.parametrize("damage", ["missing", "column", "text", "nan", "order", "short", "start"])
+def test_missing_or_garbled_table_fails(tmp_path, damage):
+    table = swing_table()
+    paths = write_table(tmp_path, table, header="v-sweep vod vid gain" if damage == "column" else
+                        "v-sweep vod vid gain_db")
+    path = Path(paths[1])
+    if damage == "missing":
+        path.unlink()
+    elif damage == "start":
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:1] + lines[2:]) + "\n")
+    elif damage != "column":
+        lines = path.read_text().splitlines()
+        if damage == "text":
+            lines[40] = lines[40].replace("e", "x", 1)
+        elif damage == "nan":
+            lines[40] = " ".join(lines[40].split()[:3] + ["nan"])
+        elif damage == "order":
+            lines[40], lines[41] = lines[41], lines[40]
+        elif damage == "short":
+            lines = lines[:10]
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_swing_table(*paths)
+
+
+def test_either_integrator_outside_its_range_fails():
+    parameters = {"range1": (-0.8, 0.9), "range2": (-1.0, 1.1)}
+    inside = {"low1_v": -0.7, "high1_v": 0.85, "low2_v": -0.95, "high2_v": 1.0}
+    assert model_bench.inside_ranges(inside, parameters)
+    for key, value in (("high1_v", 0.95), ("low1_v", -0.85), ("high2_v", 1.15), ("low2_v", -1.05)):
+        assert not model_bench.inside_ranges(dict(inside, **{key: value}), parameters)
+
+
+# Clip and pole growth in the model
+
+def dc_run(tmp_path, volts, **changes):
+    parameters = dict(model_bench.ideal_parameters(), **changes)
+    cwd = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        codes, swings = model_bench.run_model(str(tmp_path), "dc", parameters, np.full(300, volts),
+                                              (np.zeros(300), np.zeros(300)), False)
+    finally:
+        os.chdir(cwd)
+    return codes, swings
+
+
+def test_integrators_hold_at_their_clip_levels(tmp_path):
+    # Past the DAC's 0.5 V the first integrator's clip drives the second one on
+    clips = {"clip1": (-0.8, 0.9), "clip2": (-0.7, 0.6)}
+    _, high = dc_run(tmp_path, 1.2, **clips)
+    _, low = dc_run(tmp_path, -1.2, **clips)
+    assert high["high1_v"] == pytest.approx(0.9, abs=1e-4)
+    assert low["low1_v"] == pytest.approx(-0.8, abs=1e-4)
+    assert high["high2_v"] == pytest.approx(0.6, abs=1e-4)
+    assert low["low2_v"] == pytest.approx(-0.7, abs=1e-4)
+    _, free = dc_run(tmp_path, 1.2)
+    assert free["high1_v"] > 5.0
+
+
+def test_pole_growth_scales_the_pole_error(tmp_path):
+    grown, _ = dc_run(tmp_path, 0.3, pole1=0.99, growth1=[10.0] * model_bench.POINTS)
+    leaky, _ = dc_run(tmp_path, 0.3, pole1=0.9)
+    doubled, _ = dc_run(tmp_path, 0.3, pole1=0.99, growth1=[20.0] * model_bench.POINTS)
+    assert list(grown) == list(leaky)
+    assert list(doubled) != list(leaky)
+
+
+def test_model_needs_every_growth_point(tmp_path):
+    with pytest.raises(model_bench.BenchError):
+        dc_run(tmp_path, 0.3, growth1=[1.0] * (model_bench.POINTS - 1))
+
+
+# Largest stable sine
+
+def linear_swings(monkeypatch, gains):
+    """Make every record's extremes the sine amplitude times gains[name]."""
+    def record(parameters, noise_pair, folder, name, weights1=None, thermometer=False,
+               amplitude=model_bench.AMPLITUDE):
+        return None, 0, {name: amplitude * gain for name, gain in gains.items()}
+    monkeypatch.setattr(model_bench, "sine_record", record)
+
+
+def edge(gain, dbfs):
+    """Range edge between the grid levels dbfs and dbfs + 0.1 for a swing of gain times the amplitude."""
+    return gain * 10 ** ((dbfs + 0.05) / 20)
+
+
+def test_stable_search_stops_below_the_first_level_outside(monkeypatch):
+    gains = {"low1_v": -0.5, "high1_v": 0.4, "low2_v": -0.8, "high2_v": 0.7}
+    linear_swings(monkeypatch, gains)
+    wide = (-2.0, 2.0)
+    cases = [({"range1": (-2.0, edge(0.4, -1.0)), "range2": wide}, -1.0),
+             ({"range1": (edge(-0.5, -0.6), 2.0), "range2": wide}, -0.6),
+             ({"range1": wide, "range2": (edge(-0.8, -1.5), 2.0)}, -1.5),
+             ({"range1": wide, "range2": (-2.0, edge(0.7, -0.3))}, -0.3)]
+    for ranges, expected in cases:
+        assert model_bench.stable_amplitude(ranges, None, "unused") == (expected, False)
+
+
+def test_stable_search_goes_down_when_the_start_fails(monkeypatch):
+    linear_swings(monkeypatch, {"low1_v": -0.5, "high1_v": 0.5, "low2_v": -0.5, "high2_v": 0.5})
+    ranges = {"range1": (-edge(0.5, -3.2), edge(0.5, -3.2)), "range2": (-2.0, 2.0)}
+    assert model_bench.stable_amplitude(ranges, None, "unused") == (-3.2, False)
+
+
+def test_stable_search_reports_the_top_of_its_grid(monkeypatch):
+    linear_swings(monkeypatch, {"low1_v": -0.1, "high1_v": 0.1, "low2_v": -0.1, "high2_v": 0.1})
+    ranges = {"range1": (-2.0, 2.0), "range2": (-2.0, 2.0)}
+    assert model_bench.stable_amplitude(ranges, None, "unused") == (2.0, True)
+
+
+def test_stable_search_fails_when_nothing_stays_inside(monkeypatch):
+    linear_swings(monkeypatch, {"low1_v": -0.5, "high1_v": 0.5, "low2_v": -0.5, "high2_v": 0.5})
+    ranges = {"range1": (-0.01, 0.01), "range2": (-2.0, 2.0)}
+    with pytest.raises(model_bench.BenchError):
+        model_bench.stable_amplitude(ranges, None, "unused")
