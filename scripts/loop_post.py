@@ -110,6 +110,19 @@ def loop_codes(path, vdd, cycles):
     return counts_at(samples, T_NAMES, sample_times, vdd / 2) - 4
 
 
+def run_codes(cycles):
+    # Codes of a loop variant's run, from the folder and supply that signoff sets
+    vdd = float(os.environ.get("SIGNOFF_VDD") or "nan")
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise PostError("SIGNOFF_VDD is not set to a supply voltage")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise PostError("SIGNOFF_DIR is not set")
+    codes = loop_codes(os.path.join(folder, "loop_samples.txt"), vdd, cycles)
+    np.savetxt(os.path.join(folder, "codes.txt"), codes, fmt="%d")
+    return folder, codes
+
+
 def analyse(path, vdd, steps=STEPS):
     threshold = vdd / 2
     samples = read_samples(path)

@@ -2,7 +2,6 @@
 # Overload recovery
 
 import argparse
-import math
 import os
 import sys
 
@@ -124,15 +123,8 @@ def main(arguments=None):
                         help=f"also read the integrator outputs from {SWING_FILE}")
     options = parser.parse_args(arguments)
     try:
-        vdd = float(os.environ.get("SIGNOFF_VDD") or "nan")
-        if not math.isfinite(vdd) or vdd <= 0:
-            raise loop_post.PostError("SIGNOFF_VDD is not set to a supply voltage")
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise loop_post.PostError("SIGNOFF_DIR is not set")
         overload_input(options.cycles)
-        codes = loop_post.loop_codes(os.path.join(folder, "loop_samples.txt"), vdd, options.cycles)
-        np.savetxt(os.path.join(folder, "codes.txt"), codes, fmt="%d")
+        folder, codes = loop_post.run_codes(options.cycles)
 
         # Slide the window over the cycles after the return
         means = window_means(codes)

@@ -69,14 +69,7 @@ def main(arguments=None):
     parser.add_argument("--cycles", type=int, required=True, help="cycles in the run")
     options = parser.parse_args(arguments)
     try:
-        vdd = float(os.environ.get("SIGNOFF_VDD") or "nan")
-        if not math.isfinite(vdd) or vdd <= 0:
-            raise loop_post.PostError("SIGNOFF_VDD is not set to a supply voltage")
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise loop_post.PostError("SIGNOFF_DIR is not set")
-        codes = loop_post.loop_codes(os.path.join(folder, "loop_samples.txt"), vdd, options.cycles)
-        np.savetxt(os.path.join(folder, "codes.txt"), codes, fmt="%d")
+        _, codes = loop_post.run_codes(options.cycles)
         progress(f"{len(codes)} codes, sinc3 of {RATIO}, last {PERIOD_CYCLES} filtered samples")
         result = harmonics(codes[loop_post.STARTUP_CYCLES:])
     except (loop_post.PostError, ValueError) as error:
