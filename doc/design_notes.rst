@@ -422,6 +422,27 @@ No via2 under the MIM plate
    one row's wire passes under the other row's unit. Run: ``signoff run
    signoff/dac_array.toml``.
 
+Input multiplexer
+-----------------
+
+Mode changes on ENC_CLK would reach a sample in progress
+   ENC_CLK rises 0.2 to 0.4 ns before P1 opens the top plates, so a mode
+   set from the decimator's register on that edge would switch the input
+   switches while the old sample is still being taken. ``mux_logic``
+   therefore latches ZERO and SWAP while P2D holds the VCM switches closed
+   and every input switch open, so a change acts on the next sample, as the
+   decimator's lag of four edges assumes. Latched on P2, zero mode would
+   open the VCM switches for the 1 ns between P2 and P2D at ff_cold.
+
+Multiplexer in the transistor loop
+   ``make mux`` runs the loop at tt with +0.5 V in and the multiplexer in
+   normal, swap and zero mode at the bench's step boundaries. The sinc²
+   means read +500.06, -500.06 and -0.06 mV, count(SEL) followed count(T)
+   on every cycle, and the VREFP and VREFN currents of the three steps
+   agreed within 0.07% and 0.02%. The run took 45.7 minutes of analysis
+   time with up to eight other runs beside it, on the tree of commit
+   21a5811 (schematic, array extracted).
+
 Crossed corners
 ---------------
 
@@ -754,6 +775,47 @@ Model between quantizer levels
    -499.94 and 0.00 mV in the model. The transistor run took 20.7 minutes
    of analysis time. Run: ``make between`` on commit 83bf01a.
 
+Model integrators that never clipped
+   Symptom: with no limit on its integrators, the ideal model drove the
+   second integrator to +100 V during +1.2 V of input and took 150 cycles
+   to convert again after the input returned to +0.5 V. Cause: nothing
+   limited the model's integrators. Fix: each integrator clips at its
+   OTA's saturated output, read at the corner by ``bench/ota_swing.sp``,
+   and its pole error follows that OTA's gain at the present output. With
+   the clip the model recovered in 0 cycles at every corner, with 8 to 10
+   codes at +4 after the return. Run: the model bench at the four corners
+   with the committed stab2 deck of commit 718bb55 in place of the new
+   one (``build/helper_model/after``).
+
+OTA range at ss_hot narrower than the budget
+   Symptom: ``ota_swing`` reads each OTA's gain within 20 dB of its
+   mid-range value only over +-0.81 V (OTA1) and +-0.80 V (OTA2) at ss_hot,
+   and 46 dB at +-0.9 V, against +-0.97 V at ss_cold, +-0.91 V at tt and
+   +-0.99 V at ff_cold. The budget states the +-0.9 V range at ss_cold
+   only. Cause: not found, most likely the output devices leaving
+   saturation at 85 C and 1.62 V. Fix: none. The second integrator sets
+   the largest stable sine at every corner, -0.3 dBFS at ss_hot and
+   -0.2 dBFS elsewhere, so the datasheet states -1 dBFS. Run: as above.
+
+Gain against swing in the model
+   With each OTA's gain against its output in the model, its SNDR fell by
+   0.21 dB at tt, 0.30 dB at ss_hot, 0.17 dB at ss_cold and 0.06 dB at
+   ff_cold, and the worst mismatch SFDR at ss_hot by about 4 dB to
+   98.8 dB. Without noise, the model's third harmonic for a -2 dBFS sine
+   is -105 dBc at tt and -100 dBc at ss_hot, all of it from OTA1, so the
+   term does not explain the transistor loop's -81.8 dBc. ``ota_op`` was
+   quoted at 62.7 dB at +-0.92 V in the review. ``ota_swing`` reads 54.6 dB
+   there at tt and 62.7 dB at ss_cold, so the review's figure is likely the
+   ss_cold one. Run: as above.
+
+DC sweeps past an OTA's range fall back to gmin stepping
+   Symptom: a ``.dc`` sweep of the OTA's differential input stopped near
+   +-1.5 V of output without an error, every point after gmin stepping,
+   so the clip levels read low. Cause: signoff's start-up file sets
+   ``ngbehavior=hsa``, and the sweep failed only with that setting. Fix:
+   ``ota_swing`` ramps the input in a transient of 10 ms instead, and
+   reads the gain as the slope of that ramp with reltol = 1e-5.
+
 Encoder logic
 -------------
 
@@ -902,6 +964,20 @@ Loop bench at ff_cold past 30 minutes in CI
    same bench took 24.6, 23.7, 23.6 and 28.0 minutes, inside the 30. The
    load of the machine differs between the two runs, so the margin at
    ff_cold is small. Runs: ``.ci/run`` of commits 04c578c and c692f72.
+
+Loop bench past its 45 minutes after the multiplexer and the second
+integrator's resizing
+   Symptom: in the ``.ci/run`` of commit de74a24 every loop run had used
+   33 to 34 minutes of CPU time when its 45 minutes of wall time ran out,
+   with eight offset samples beside the four loop runs on eight cores. The
+   same bench had used 24.6 to 28.0 minutes in the run of commit c692f72,
+   and a loop run at tt on the tree of commit 21a5811 took 48.9 minutes of
+   analysis time with up to seven runs beside it. Cause: not measured.
+   The candidates are the second integrator's smaller common-mode feedback
+   capacitors (sc = 7.75 um, sr = 5.44 um, from 15.66 um and 11 um), which
+   make faster nodes, and the multiplexer's latches. Fix: the bench's limit
+   is 90 minutes, twice the recorded wall time, and the cost per cycle
+   stays to be found. The plan's 30 minutes a corner is missed.
 
    The table gives ngspice's analysis time of each bench in the run of
    commit c692f72, in minutes, and the model bench's CPU time.
