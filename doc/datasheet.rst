@@ -57,6 +57,10 @@ which you place beside it as standard cells.
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V
+   * - ZERO, SWAP
+     - input
+     - static logic levels of the first integrator's input multiplexer
+       (see Input multiplexer), both low in normal mode
    * - RST_N
      - input
      - asynchronous encoder reset, active low
@@ -106,11 +110,27 @@ Operating conditions
      - 10
      -
      - uA
-   * - Input, differential
+   * - Input, differential, full scale
      - -1.0
      -
      - 1.0
      - V
+   * - Sine input amplitude, usable range
+     -
+     -
+     - -1
+     - dBFS
+
+Like every second-order loop with few levels, the modulator is stable only
+below full scale. The model, with each integrator clipped at its OTA's
+measured output and its gain following that output, converts sines up to
+-0.2 dBFS at tt, ss_cold and ff_cold and up to -0.3 dBFS at ss_hot, where
+the second integrator reaches the end of its OTA's range. The usable range
+is therefore stated as -1 dBFS (0.89 V peak). After an input of +1.2 V for
+64 cycles, the loop converts +0.5 V again at once: in the model at every
+corner, and on transistors at tt, the first sinc²-weighted mean of 128
+codes after the return is within 10 mV of the input, although the codes
+stay at +4 for 8 to 13 cycles. No overload detector is needed.
 
 The benches drive the input through 100 Ohm a side, the references through
 5 to 10 Ohm and the clock through 100 Ohm with 2 ns edges. The references
@@ -130,11 +150,57 @@ holds RST_N low for the first 792 ns with the clock running, and that is
 the sequence that was simulated. The integrators' common modes settle
 within 20.9 us of the end of a supply ramp at every corner.
 
+Input multiplexer
+-----------------
+
+During P1D, Cs1's bottom plates sample one of three inputs, chosen by ZERO
+and SWAP. Latches inside ``mux_logic`` take the two levels while P2D holds
+every input switch open, so a change acts on the next sample. During P2D
+both plates go to VCM in every mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - ZERO
+     - SWAP
+     - Cs1 P plate on P1D
+     - Cs1 N plate on P1D
+     - Codes
+   * - normal
+     - 0
+     - 0
+     - VINP
+     - VINN
+     - +x + offset
+   * - swap
+     - 0
+     - 1
+     - VINN
+     - VINP
+     - -x + offset
+   * - zero
+     - 1
+     - either
+     - VCM
+     - VCM
+     - offset
+
+In zero mode the VCM switches stay closed through P1D and no input switch
+closes, so the plates never move. Swap mode adds one transmission gate a
+side from the other input. The offset that the loop sees is the same in
+every mode, apart from the input switches' own charge and leakage, which
+``offset_modes`` measures.
+
 Performance
 -----------
 
 Every figure below comes from the ``.ci/run`` of commit c692f72 in a clean
-clone, unless a row names another run. Transistor rows simulate the
+clone, unless a row names another run. Rows marked de74a24 come from the
+``.ci/run`` of that commit, on the circuit with the input multiplexer and the
+resized second integrator. That run did not finish, because its loop runs
+passed their 45-minute limit, so the loop rows still describe the circuit
+before those changes. Transistor rows simulate the
 schematic of every block, with estimated wire loads, and the DAC unit array
 drawn and its capacitance extracted. Model rows come from the real-number
 model with parameters that the model bench takes, at the same corner, from
@@ -183,11 +249,18 @@ high) and ff_cold (1.98 V, -40 °C, low).
      - schematic, array extracted, ``loop``
    * - First-integrator settling to 0.05% after a full-scale step (ns)
      - at most 200
-     - 128.2
-     - 133.6
-     - 159.3
-     - 100.0
-     - schematic, array extracted, ``settle``
+     - 128.6
+     - 133.9
+     - 159.6
+     - 100.3
+     - schematic, array extracted, ``settle``, de74a24
+   * - Lowest top-plate / summing-node voltage of the first integrator in that step (mV)
+     - printed
+     - -128.0 / -68.8
+     - -83.0 / -57.7
+     - -92.4 / -41.0
+     - -137.5 / -91.8
+     - schematic, array extracted, ``settle``, de74a24
    * - First-integrator offset before trim, \|mean\| + 3 sigma of 30 samples (mV)
      - at most 5, tt
      - 3.19
@@ -197,18 +270,41 @@ high) and ff_cold (1.98 V, -40 °C, low).
      - schematic, array extracted, ``offset``
    * - OTA1 phase margin, differential / common mode, worse phase (deg)
      - 60 / 45
-     - 68.4 / 74.3
-     - 64.5 / 86.0
-     - 68.6 / 74.7
-     - 65.8 / 74.7
-     - schematic, array extracted, ``stab1``
+     - 69.3 / 75.9
+     - 65.6 / 85.5
+     - 69.6 / 76.0
+     - 66.8 / 76.6
+     - schematic, ``integrator1_network`` with ``ota``, loaded by
+       ``integrator2_network``, ``stab1``, de74a24
    * - OTA2 phase margin, differential / common mode, worse phase (deg)
      - 60 / 45
-     - 84.0 / 79.5
-     - 85.7 / 86.0
-     - 85.8 / 79.6
-     - 82.5 / 79.6
-     - schematic, array extracted, ``stab2``
+     - 79.8 / 77.5
+     - 81.0 / 83.3
+     - 81.8 / 77.7
+     - 78.0 / 77.7
+     - schematic, ``integrator2_network`` with ``ota2``, ``stab2``, de74a24
+   * - Second-integrator settling error at the flash's latch after a 1 V step (ppm)
+     - at most 1000, the project's own
+     - 157
+     - 146
+     -
+     -
+     - schematic, ``settle2``, design runs on commit 21a5811
+   * - Offset in zero / swap mode against normal mode (uV)
+     - within 20, the project's own
+     - -0.001 / -0.19
+     - 0.13 / -0.21
+     - 0.03 / 0.39
+     - 0.002 / 0.87
+     - schematic, array extracted, ``offset_modes``, design runs on commit
+       21a5811
+   * - VREFP / VREFN current, largest deviation of the three step averages (%)
+     - at most 1, the project's own
+     - 0.08 / 0.10
+     -
+     -
+     -
+     - schematic, array extracted, ``loop``, a design run on commit 21a5811
    * - Start-up to both common modes within 20 mV (us)
      - at most 50
      - 13.6
@@ -244,6 +340,20 @@ high) and ff_cold (1.98 V, -40 °C, low).
      - 58.06
      - 58.16
      - model
+   * - Largest stable sine, integrators within 20 dB of their OTA's mid-range gain (dBFS)
+     - at least -1.0, the project's own
+     - -0.2
+     - -0.2
+     - -0.3
+     - -0.2
+     - model, design runs on commit 21a5811
+   * - Recovery after +1.2 V for 64 cycles, to a sinc² mean within 10 mV of +0.5 V (cycles)
+     - at most 64, the project's own
+     - 0
+     - 0
+     - 0
+     - 0
+     - model, design runs on commit 21a5811
    * - Step means, -0.5 / 0 / +0.5 V (mV)
      - agree with the transistors within 5
      - -499.94 / 0.00 / 499.94
@@ -407,12 +517,18 @@ What is estimated and what is not checked
   MOSFET models give a conducting switch about 17% less thermal noise than
   its on-resistance would, so the model's kT/C term is taken from a
   resistive copy of the network.
-- The model has no slewing. Its first-integrator settling error is the
-  residue that the ``settle`` bench leaves after a full-scale step, applied
-  as a linear error, and its second integrator's is estimated from its
-  loop crossover.
-- The model's integrators do not clip. Their largest swings at -2 dBFS are
-  printed (about 0.46 and 0.58 V differential).
+- The model's first-integrator settling error is the residue that the
+  ``settle`` bench leaves after a full-scale step, applied as a linear
+  error. Its second integrator's is still estimated from the ``stab2``
+  loop crossover, not from ``settle2``.
+- The model's integrators clip at their OTA's saturated output, and their
+  pole error follows the OTA's gain at the present output, both read by
+  ``ota_swing`` at the corner. The model has no slewing.
+- The transistor loop at tt reads a third harmonic of -81.8 dBc and a
+  second of -97.8 dBc for a -2 dBFS, 2 kHz sine (``make sine`` on commit
+  3cfdd44, bench options). The model does not show it, and whether it is
+  the circuit's or the simulator's is not known, so the model's SNDR may be
+  optimistic by up to about 7 dB at tt.
 - The flash thresholds in the model are those of the corner without
   mismatch. Random comparator offsets of 18 to 35 mV (sigma) were measured
   over 30 mismatch samples at tt. ``make model-flash-offsets`` runs the

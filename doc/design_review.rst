@@ -14,8 +14,9 @@ Findings
 --------
 
 R1 to R6 were found before any circuit was drawn. R7 to R13 were found in
-the runs of the first cut and in the plan's later sections. Their results
-come from the runs that the cells name.
+the runs of the first cut and in the plan's later sections, and R14 to R26
+in a review of the whole landed design and of the plan's output-word and
+drawn-OTA sections. Their results come from the runs that the cells name.
 
 .. list-table::
    :header-rows: 1
@@ -64,8 +65,10 @@ come from the runs that the cells name.
      - tt, 30 samples: 2 x 2.2 + 0.3 + 0.3 mV equals the 5 mV limit, so
        about one seed set in two fails.
      - Misses a limit about half the time
-     - 400 um^2 pfet_01v8 input devices and 533 um^2 sinks. The OTA alone
-       gives 1.56 mV (``ota_op``, 30 samples).
+     - 400 um^2 pfet_01v8 input devices and 1120 um^2 sinks. The OTA alone
+       gave 1.56 mV (``ota_op``, 30 samples) with the earlier 5.33 um sinks
+       and 1.85 mV with the 8 um sinks, above the 1.7 mV allocation. The
+       cause of that rise was not found, so the allocation is missed.
      - ``offset`` row over 30 fixed-seed samples of the whole first
        integrator, DAC1 and Cs1 mismatch included: mean -0.13 mV, sigma
        1.02 mV, \|mean\| + 3 sigma = 3.19 mV.
@@ -96,9 +99,10 @@ come from the runs that the cells name.
      - Every such nfet_01v8 in the clock generator, the comparator's tail
        and latch, the DAC switch gating and the select buffers is 0.18 um
        long.
-     - ``loop`` and ``startup`` at ff_cold finish with their rows met:
-       -500.42, -0.06 and +500.66 mV with the SEL check at 0 in 36.5
-       minutes, and 13.1 us in 9.1 minutes.
+     - ``loop`` and ``startup`` at ff_cold finish with their rows met. In
+       the ``.ci/run`` of commit c692f72 the loop read -500.42, -0.06 and
+       +500.66 mV with the SEL check at 0 in 28.0 minutes, and start-up took
+       13.1 us in 9.2 minutes.
    * - R8
      - The model's threshold and .noise decks would run under KLU, which
        the configuration selects, and KLU breaks .noise.
@@ -174,6 +178,123 @@ come from the runs that the cells name.
        and 3.7e-10 at ss_hot. With kT/C its SNDR is 88.83 dB at tt and
        88.30 dB at ss_hot, the worst corner, so the 88 dB stretch holds by
        0.3 dB (model).
+   * - R14
+     - Chopped words at R = 1024 with +0.5 V and a 5 mV offset: read as
+       "drop two words after each toggle", the schedule keeps a word that
+       straddles the change and the chopped gain is 0.834.
+     - Breaks function
+     - The chopped schedule is stated by windows, with the lag of four
+       edges named.
+     - Covered in the next work, with the decimator and its model bench
+       figures. Not run here.
+   * - R15
+     - The drawn OTA with one PMOS tap ring gives the input pair, whose
+       body is its tail, the bulk of every other PMOS, and LVS fails.
+     - Breaks LVS
+     - The pair sits in its own n-well tied to tail.
+     - Covered when the first OTA is drawn. Not run here.
+   * - R16
+     - With the OTA extracted finger by finger, a three-mode offset deck
+       over 30 samples would take about 108 CPU minutes.
+     - Misses the CI budget
+     - The 30-sample row keeps its one-mode deck, and the three-mode deck
+       (``offset_modes``) runs at the four corners only.
+     - ``scripts/run_times.py`` prints every run's wall and analysis time
+       in CI against its bench's limit. The OTA is not drawn yet.
+   * - R17
+     - A 10 uV residual offset read with the model's noise on reports the
+       noise seed.
+     - Misses a budget
+     - The residual offsets are read with the model's noise off.
+     - Covered in the next work. Not run here.
+   * - R18
+     - The words' SNDR and bandwidth would mislead against the codes'.
+     - Misleads
+     - The words' SNDR is printed beside the codes' and the ratio table
+       gives the -3 dB bandwidth.
+     - Covered in the next work. Not run here.
+   * - R19
+     - A swap-mode offset deck with both inputs at VCM samples the same
+       voltages in swap and normal mode and cannot fail.
+     - Misleads
+     - ``bench/offset_modes.sp`` runs normal, swap and zero mode in one
+       transient with a DC input and the DAC code that balances it.
+     - Rows ``offset_zero_mode`` and ``offset_swap_mode`` of the project,
+       within 20 uV at every corner. The figures are in the design notes.
+   * - R20
+     - The stability rows judged networks of their own, and the real second
+       integrator left 1130 ppm of a 1 V step at the end of P1 at ss_hot.
+     - Misleads, degrades margin
+     - Each integrator is split into its network and its OTA in its parent
+       file, and ``stab1``, ``stab2`` and ``ota_noise`` break the loops
+       between the two. The second integrator's common-mode feedback has
+       four Cu2 units of sense capacitor (sc = 7.75 um) and two of refresh
+       (sr = 5.44 um).
+     - The four phase-margin rows on the parents' networks, and the new
+       ``settle2`` bench (row ``settling2`` of the project, at most
+       1000 ppm): 157 ppm at tt and 146 ppm at ss_cold in its design runs.
+       The model still takes its second-integrator settling from the stab2
+       crossover, which stays open in ``signoff/pending``.
+   * - R21
+     - The summing-node kick reaches -170 mV on the top plates at ff_cold,
+       deeper than the plan's 0.1 V.
+     - Misses the plan's limit, misleads
+     - ``settle`` prints the lowest top-plate and summing-node voltage of
+       the real first integrator at every corner. The design notes give the
+       junction current at that depth.
+     - ``settle`` at every corner. In the ``.ci/run`` of commit de74a24
+       the top plates reached -128.0, -83.0, -92.4 and -137.5 mV and the
+       summing nodes -68.8, -57.7, -41.0 and -91.8 mV at tt, ss_cold,
+       ss_hot and ff_cold. The junction estimate under Open items holds at
+       these depths.
+   * - R22
+     - The ideal loop runs away for a sine at 0 dBFS, and nothing recovers
+       from an overload.
+     - Breaks function above about -0.3 dBFS
+     - The model clips each integrator at its OTA's saturated output from
+       the ``ota_swing`` deck, and its pole error follows that OTA's gain
+       at the present output. The usable input range is stated in the
+       datasheet.
+     - Model rows ``model_max_stable`` (at least -1.0 dBFS) and
+       ``model_overload_recovery`` (at most 64 cycles). In the model's
+       design runs the largest stable sine was -0.2 dBFS at tt, ss_cold and
+       ff_cold and -0.3 dBFS at ss_hot, and recovery took 0 cycles at every
+       corner. ``make overload`` on the transistor loop at tt: 0 cycles,
+       with the codes at +4 for 13 cycles after the input returned. No
+       overload detector is needed.
+   * - R23
+     - Figures of the review table and the datasheet came from different
+       runs, and the stability rows were labelled as extracted.
+     - Misleads
+     - Each figure names its run. R4's OTA-alone figure is restated below,
+       and the stability rows say which network they judge.
+     - This table, the datasheet and the README.
+   * - R24
+     - The model bench at ss_hot passed its 15 minutes beside two loop runs.
+     - Breaks CI when the machine is busy
+     - CI prints every run's wall time against half its limit. The model
+       bench took 17 to 23 CPU minutes a corner in design runs with six
+       other runs beside it, so its limit is now 45 minutes.
+     - ``scripts/run_times.py`` in ``.ci/run``.
+   * - R25
+     - Nothing showed that the reference current does not depend on the
+       signal.
+     - Misleads
+     - The loop bench prints the average current from VREFP and VREFN over
+       each step's window, and its post script the spread of the three.
+     - Rows ``vrefp_current_spread`` and ``vrefn_current_spread`` of the
+       project, at most 1% at every corner.
+   * - R26
+     - The transistor loop at tt reads a third harmonic near -82 dBc for a
+       -2 dBFS sine, where the model has no term that bends.
+     - Misleads, may miss the SNDR row
+     - ``make sine`` measured it again: H3 -81.8 dBc, H2 -97.8 dBc at tt
+       for a 2 kHz sine. The model's gain-against-swing term of both OTAs
+       gives H3 of -105 dBc at tt and -100 dBc at ss_hot, so OTA1's gain
+       does not explain it. The run at reltol = 1e-5 would take about 12
+       hours, and a 120-cycle pair could not separate the two causes.
+     - Open, in ``signoff/pending`` as ``sine-distortion``. The design
+       notes give the runs.
 
 Smaller findings
 ----------------
@@ -196,15 +317,19 @@ Smaller findings
 Open items
 ----------
 
-The summing-node kick of R1 reaches -114 mV at tt and -137 mV at ff_cold
-in ``ota_op``, 14 to 37 mV past the plan's 0.1 V, and the 8 um sinks of
-R13 made it about 12 mV deeper. Raising VCMI would take the same amount
+The summing-node kick of R1 reaches -128 mV at tt and -138 mV at ff_cold
+on the real first integrator's top plates (``settle`` in the ``.ci/run`` of
+commit de74a24), 28 to 38 mV past the plan's 0.1 V, and the 8 um sinks of
+R13 made it about 12 mV deeper. At ss_hot, the corner where junctions leak
+most, the plates reach only -92 mV. Raising VCMI would take the same amount
 from the tail margin at ss_cold, which is 121 mV. The kick only
 forward-biases the n+ junctions of the top-plate switches. With the kit's
 junction currents (jss 3.75e-4 A/m^2, jsws 5.84e-11 A/m) the 16 um and
 8 um switches on a top plate pass about 1 nA together at -0.14 V and
 85 C, so the charge lost in the tens of nanoseconds of the kick is under
-0.1 fC, against the 1 fC that 0.05% of the settling step is. That is an
+0.1 fC, against the 1 fC that 0.05% of the settling step is. The depth at
+85 C is smaller than that -0.14 V, and at -40 C the junction current is
+orders of magnitude lower, so the bound holds at every corner. That is an
 estimate from the junction parameters, not a run. Every device carries its
 junction areas, so the settle and step rows at every corner include that
 current, and both pass. The kick therefore stays a note, not a row.

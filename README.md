@@ -11,11 +11,11 @@ Static mismatch among the eight elements of the first feedback DAC is removed by
                                          └──────── DAC2 ◄───────┘
 ```
 
-The two integrators are delaying and fully differential, with PMOS-input folded-cascode OTAs and switched-capacitor common-mode feedback, biased from one 10 uA bench current. The noise transfer function is (1 - z^-1)² and the signal transfer function z^-1. The flash has eight StrongARM comparators with two nfet_01v8_lvt input pairs each, on a 32-unit res_high_po ladder. The encoder is SystemVerilog and runs inside ngspice through d_cosim and Verilator.
+The two integrators are delaying and fully differential, with PMOS-input folded-cascode OTAs and switched-capacitor common-mode feedback, biased from one 10 uA bench current. Each integrator's parent file holds its network (switches, capacitors and common-mode feedback) apart from its OTA, so that the stability and noise benches break the loops of the very networks that run in the modulator. The first integrator has an input multiplexer, set by the static pins ZERO and SWAP, that samples the input, the input swapped, or VCM on both plates, for offset calibration and chopping by a decimator. The noise transfer function is (1 - z^-1)² and the signal transfer function z^-1. The flash has eight StrongARM comparators with two nfet_01v8_lvt input pairs each, on a 32-unit res_high_po ladder. The encoder is SystemVerilog and runs inside ngspice through d_cosim and Verilator.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit c692f72 in a clean clone with an empty HOME, which took 50.4 minutes on eight cores. Both configurations ended SIGNOFF PASS. Transistor rows simulate the schematic (transistors with estimated wire loads, encoder in Verilator through d_cosim) with the DAC unit array drawn and its capacitance extracted. Model rows come from the real-number model, whose parameters the `model` bench takes from decks of the same netlists at the same corner. Logic rows come from Icarus and from the OpenROAD flow. The datasheet, `doc/datasheet.rst`, gives the same table with the pins, the operating conditions and the plots.
+The settling and phase-margin rows come from the `.ci/run` of commit de74a24, which holds the input multiplexer, the resized second integrator and the stability benches on the integrators' own networks. That run did not finish: its loop runs passed their 45-minute limit, which is now 90 minutes (see the design notes). Every other figure below comes from the `.ci/run` of commit c692f72, on the circuit before those changes, in a clean clone with an empty HOME, which took 50.4 minutes on eight cores, and in which both configurations ended SIGNOFF PASS. Transistor rows simulate the schematic (transistors with estimated wire loads, encoder in Verilator through d_cosim) with the DAC unit array drawn and its capacitance extracted. Model rows come from the real-number model, whose parameters the `model` bench takes from decks of the same netlists at the same corner. Logic rows come from Icarus and from the OpenROAD flow. The datasheet, `doc/datasheet.rst`, gives the same table with the pins, the operating conditions and the plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -24,12 +24,12 @@ Every figure below comes from one `.ci/run` of commit c692f72 in a clean clone w
 | mean of 128 codes, +0.5 V step (mV) | 490 to 510 | 500.30 | 500.06 | 500.12 | 500.66 |
 | count(SEL) against count(T) a cycle earlier, largest difference | 0 (run fails otherwise) | 0 | 0 | 0 | 0 |
 | supply power (uW), references excluded | at most 600, tt only | 432.6 | 375.6 | 390.5 | 471.5 |
-| first-integrator settling to 0.05% from P2 (ns) | at most 200 | 128.2 | 133.6 | 159.3 | 100.0 |
+| first-integrator settling to 0.05% from P2 (ns) | at most 200 | 128.6 | 133.9 | 159.6 | 100.3 |
 | first-integrator offset, \|mean\| + 3 sigma of 30 samples (mV) | at most 5, tt only | 3.19 (mean -0.13, sigma 1.02) | | | |
-| OTA1 differential phase margin, integrating / holding (deg) | at least 60 | 88.5 / 68.4 | 90.9 / 64.5 | 93.1 / 68.6 | 84.6 / 65.8 |
-| OTA1 common-mode phase margin, integrating / holding (deg) | at least 45 | 90.8 / 74.3 | 99.5 / 86.0 | 92.0 / 74.7 | 90.3 / 74.7 |
-| OTA2 differential phase margin, integrating / holding (deg) | at least 60 | 91.2 / 84.0 | 93.3 / 85.7 | 93.9 / 85.8 | 89.3 / 82.5 |
-| OTA2 common-mode phase margin, integrating / holding (deg) | at least 45 | 83.8 / 79.5 | 86.0 / 86.2 | 84.3 / 79.6 | 83.6 / 79.6 |
+| OTA1 differential phase margin, integrating / holding (deg) | at least 60 | 86.7 / 69.3 | 89.3 / 65.6 | 90.5 / 69.6 | 83.4 / 66.8 |
+| OTA1 common-mode phase margin, integrating / holding (deg) | at least 45 | 90.4 / 75.9 | 98.0 / 85.5 | 91.5 / 76.0 | 90.0 / 76.6 |
+| OTA2 differential phase margin, integrating / holding (deg) | at least 60 | 89.4 / 79.8 | 92.0 / 81.0 | 92.0 / 81.8 | 87.3 / 78.0 |
+| OTA2 common-mode phase margin, integrating / holding (deg) | at least 45 | 84.4 / 77.5 | 86.3 / 83.3 | 84.8 / 77.7 | 84.2 / 77.7 |
 | start-up, supply ramp end to both common modes within 20 mV (us) | at most 50 | 13.6 | 20.9 | 13.6 | 13.1 |
 | largest DAC unit deviation from the array mean, extracted (%) | at most 0.3 | 0.020 | 0.018 | 0.018 | 0.023 |
 | model: SNDR at -2 dBFS, 1031.25 Hz, 8 kHz band (dB) | at least 80 | 88.83 | 90.39 | 88.30 | 89.73 |
@@ -81,6 +81,8 @@ Run the whole modulator at the typical corner from a fresh clone (about 25 minut
 make loop
 ```
 
+The loop is stable for sines up to -1 dBFS (0.89 V peak), which the datasheet states as its usable input range; the model converts up to -0.2 to -0.3 dBFS, depending on the corner. After +1.2 V for 64 cycles it converts again at once.
+
 Run the tests (the encoder's 10,000-cycle Icarus test, its self-checking bench against the model encoder, its reset test, and the pytest suite of the scripts and the model bench):
 
 ```
@@ -103,6 +105,9 @@ Other targets:
 | `make crossed` | runs each block's shortest bench at the four crossed corners of `design/crossed.toml` |
 | `make loop-mismatch` | runs the loop at tt with the mismatch draws of seed 2026 (`design/mismatch.toml`) |
 | `make between` | runs the transistor loop and the model at tt with the last step at +0.31 V, between two levels (`design/between.toml`) |
+| `make sine` | runs the transistor loop at tt with a -2 dBFS, 2 kHz sine over 1230 cycles at the bench's options, and again at reltol = 1e-5 with bypass off (about 12 hours), and prints H2 and H3 |
+| `make overload` | runs the transistor loop at tt with +1.2 V for 64 cycles, then +0.5 V, and prints the recovery |
+| `make mux` | runs the transistor loop at tt with +0.5 V in and the input multiplexer in normal, swap and zero mode, one step each |
 | `make model-flash-offsets` | runs the model at tt with random comparator offsets of 35 mV sigma (`design/flash_offsets.toml`) |
 | `make plots` | redraws doc/model_spectrum.png and doc/loop_codes.png from a sign-off run's folders |
 | `make flash-mismatch` | runs `flash_thresholds` over 30 mismatch samples at tt and prints each threshold's mean and sigma |
