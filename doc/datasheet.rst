@@ -528,7 +528,7 @@ What is estimated and what is not checked
   second of -97.8 dBc for a -2 dBFS, 2 kHz sine (``make sine`` on commit
   3cfdd44, bench options). The model does not show it, and whether it is
   the circuit's or the simulator's is not known, so the model's SNDR may be
-  optimistic by up to about 7 dB at tt.
+  optimistic by up to about 8 dB at tt.
 - The flash thresholds in the model are those of the corner without
   mismatch. Random comparator offsets of 18 to 35 mV (sigma) were measured
   over 30 mismatch samples at tt. ``make model-flash-offsets`` runs the
