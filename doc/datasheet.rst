@@ -287,8 +287,8 @@ high) and ff_cold (1.98 V, -40 °C, low).
      - at most 1000, the project's own
      - 157
      - 146
-     -
-     -
+     - 1.5
+     - 21
      - schematic, ``settle2``, design runs on commit 21a5811
    * - Offset in zero / swap mode against normal mode (uV)
      - within 20, the project's own

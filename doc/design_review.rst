@@ -232,7 +232,8 @@ drawn-OTA sections. Their results come from the runs that the cells name.
        (sr = 5.44 um).
      - The four phase-margin rows on the parents' networks, and the new
        ``settle2`` bench (row ``settling2`` of the project, at most
-       1000 ppm): 157 ppm at tt and 146 ppm at ss_cold in its design runs.
+       1000 ppm): 157, 146, 1.5 and 21 ppm at tt, ss_cold, ss_hot and
+       ff_cold in its design runs on commit 21a5811.
        The model still takes its second-integrator settling from the stab2
        crossover, which stays open in ``signoff/pending``.
    * - R21
