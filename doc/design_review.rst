@@ -275,7 +275,8 @@ drawn-OTA sections. Their results come from the runs that the cells name.
      - Breaks CI when the machine is busy
      - CI prints every run's wall time against half its limit. The model
        bench took 17 to 23 CPU minutes a corner in design runs with six
-       other runs beside it, so its limit is now 45 minutes.
+       other runs beside it, and its settle deck alone 10 minutes in the
+       ``.ci/run`` of commit de74a24, so its limit is now 60 minutes.
      - ``scripts/run_times.py`` in ``.ci/run``.
    * - R25
      - Nothing showed that the reference current does not depend on the
