@@ -965,6 +965,18 @@ Loop bench at ff_cold past 30 minutes in CI
    load of the machine differs between the two runs, so the margin at
    ff_cold is small. Runs: ``.ci/run`` of commits 04c578c and c692f72.
 
+Start-up past 50 us after the multiplexer and the second integrator's resizing
+   Symptom: in the ``.ci/run`` of commit de74a24 the start-up bench read
+   59.9 us at ff_cold and 61.9 us at ss_hot against the 50 us allowed, and
+   13.1 us at ss_cold. The run of commit c692f72 read 13.1 to 20.9 us, and
+   each run now took 15 to 16 minutes of analysis time against 6.4 to 9.2.
+   Cause: not found. The second integrator's common-mode feedback now has
+   a quarter of its former sense capacitance and half its refresh
+   capacitance, which moves less charge a cycle while the common modes
+   settle from the supply ramp, and the multiplexer's latches are new.
+   Fix: none yet. The row stands in ``signoff/pending`` until it is met
+   again.
+
 Loop bench past its 45 minutes after the multiplexer and the second
 integrator's resizing
    Symptom: in the ``.ci/run`` of commit de74a24 every loop run had used
