@@ -200,7 +200,9 @@ clone, unless a row names another run. Rows marked de74a24 come from the
 ``.ci/run`` of that commit, on the circuit with the input multiplexer and the
 resized second integrator. That run did not finish, because its loop runs
 passed their 45-minute limit, so the loop rows still describe the circuit
-before those changes. Transistor rows simulate the
+before those changes. In that run the start-up row regressed to 59.9 us at
+ff_cold and 61.9 us at ss_hot, past the 50 us allowed. It stands open, and
+the start-up row below still describes the circuit before those changes. Transistor rows simulate the
 schematic of every block, with estimated wire loads, and the DAC unit array
 drawn and its capacitance extracted. Model rows come from the real-number
 model with parameters that the model bench takes, at the same corner, from

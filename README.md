@@ -15,7 +15,7 @@ The two integrators are delaying and fully differential, with PMOS-input folded-
 
 ## Results
 
-The settling and phase-margin rows come from the `.ci/run` of commit de74a24, which holds the input multiplexer, the resized second integrator and the stability benches on the integrators' own networks. That run did not finish: its loop runs passed their 45-minute limit, which is now 90 minutes (see the design notes). Every other figure below comes from the `.ci/run` of commit c692f72, on the circuit before those changes, in a clean clone with an empty HOME, which took 50.4 minutes on eight cores, and in which both configurations ended SIGNOFF PASS. Transistor rows simulate the schematic (transistors with estimated wire loads, encoder in Verilator through d_cosim) with the DAC unit array drawn and its capacitance extracted. Model rows come from the real-number model, whose parameters the `model` bench takes from decks of the same netlists at the same corner. Logic rows come from Icarus and from the OpenROAD flow. The datasheet, `doc/datasheet.rst`, gives the same table with the pins, the operating conditions and the plots.
+The settling and phase-margin rows come from the `.ci/run` of commit de74a24, which holds the input multiplexer, the resized second integrator and the stability benches on the integrators' own networks. That run did not finish: its loop runs passed their 45-minute limit, which is now 90 minutes (see the design notes). In that run the start-up row regressed to 59.9 us at ff_cold and 61.9 us at ss_hot, past its 50 us, and it stands open in `signoff/pending`. Every other figure below comes from the `.ci/run` of commit c692f72, on the circuit before those changes, in a clean clone with an empty HOME, which took 50.4 minutes on eight cores, and in which both configurations ended SIGNOFF PASS. Transistor rows simulate the schematic (transistors with estimated wire loads, encoder in Verilator through d_cosim) with the DAC unit array drawn and its capacitance extracted. Model rows come from the real-number model, whose parameters the `model` bench takes from decks of the same netlists at the same corner. Logic rows come from Icarus and from the OpenROAD flow. The datasheet, `doc/datasheet.rst`, gives the same table with the pins, the operating conditions and the plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
