@@ -77,7 +77,7 @@ XR2 int1p int1n refp refn hi hi hi hi t5 t6 lo lo vcmi vcm vrefp vrefn
 .ic v(xi1.cmfb)=0.7 v(xi2.cmfb)=0.7 v(xr2.cmfb)=0.7
 .ic v(xi1.sump)=0.2 v(xi1.sumn)=0.2 v(xi2.sump)=0.2 v(xi2.sumn)=0.2 v(xr2.sump)=0.2 v(xr2.sumn)=0.2
 
-.save v(int2p) v(int2n) v(refp) v(refn) v(p1) v(r1) v(latch) v(vdd)
+.save v(int1p) v(int1n) v(int2p) v(int2n) v(refp) v(refn) v(p1) v(r1) v(latch) v(vdd) v(vcm)
 .control
 * stop just after the reference P1, which ends near 9045 ns
 tran 1n 9071n
@@ -120,6 +120,32 @@ echo "vout_ref_v = $&vr"
 echo "p2_move_mv = $&p2_move_mv"
 echo "p1_error_ppm = $&p1_error_ppm"
 echo "error_ppm = $&error_ppm"
+
+* common-mode error and ripple late in each phase over the 8 cycles before
+* the step, at the instants that the start-up bench reads
+let cm1 = (v(int1p) + v(int1n))/2 - v(vcm)
+let cm2 = (v(int2p) + v(int2n))/2 - v(vcm)
+let late = vector(16)
+let late1 = vector(16)
+let late2 = vector(16)
+let k = 0
+while k < 16
+  let late[k] = (4 + floor(k/2))*488.28125n + (7 + 8*(k - 2*floor(k/2)))*30.517578125n
+  let tk = late[k]
+  meas tran cm1_at find cm1 at=$&tk
+  meas tran cm2_at find cm2 at=$&tk
+  let late1[k] = cm1_at
+  let late2[k] = cm2_at
+  let k = k + 1
+end
+let cm1_error_mv = 1e3*mean(late1)
+let cm2_error_mv = 1e3*mean(late2)
+let cm1_ripple_mv = 1e3*(vecmax(late1) - vecmin(late1))
+let cm2_ripple_mv = 1e3*(vecmax(late2) - vecmin(late2))
+echo "cm1_error_mv = $&cm1_error_mv"
+echo "cm2_error_mv = $&cm2_error_mv"
+echo "cm1_ripple_mv = $&cm1_ripple_mv"
+echo "cm2_ripple_mv = $&cm2_ripple_mv"
 
 * report the analysis time
 rusage time

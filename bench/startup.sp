@@ -92,6 +92,25 @@ let cm1_end = 1e3*cm1[16*139 + 15]
 let cm2_end = 1e3*cm2[16*139 + 15]
 echo "cm1_end_mv = $&cm1_end"
 echo "cm2_end_mv = $&cm2_end"
+
+* steady common-mode error and ripple late in each phase over the last 8 cycles
+let tail1 = vector(16)
+let tail2 = vector(16)
+let k = 0
+while k < 16
+  let index = 16*(132 + floor(k/2)) + 7 + 8*(k - 2*floor(k/2))
+  let tail1[k] = cm1[index]
+  let tail2[k] = cm2[index]
+  let k = k + 1
+end
+let cm1_error_mv = 1e3*mean(tail1)
+let cm2_error_mv = 1e3*mean(tail2)
+let cm1_ripple_mv = 1e3*(vecmax(tail1) - vecmin(tail1))
+let cm2_ripple_mv = 1e3*(vecmax(tail2) - vecmin(tail2))
+echo "cm1_error_mv = $&cm1_error_mv"
+echo "cm2_error_mv = $&cm2_error_mv"
+echo "cm1_ripple_mv = $&cm1_ripple_mv"
+echo "cm2_ripple_mv = $&cm2_ripple_mv"
 echo "settle_us = $&settle"
 
 * report the analysis time

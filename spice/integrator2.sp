@@ -58,11 +58,13 @@ XCFp sump outp sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80 m=8 mult=8
 XCFn sumn outn sky130_fd_pr__cap_mim_m3_1 w=3.80 l=3.80 m=8 mult=8
 
 * common-mode feedback
-* 4 Cu2 units of sense cap (sc = 7.75 um, 125 fF): 490 fF on the outputs held the
-* P1 crossover to 4.3 MHz at ss_hot, and less loses CM loop gain to the 1 pF of
-* sink gates on cmfb. Refresh caps of 2 units (sr = 5.44 um) cut a CM error to
-* two thirds a cycle. 1 um switches: 19 kOhm and 1.2 ns at ss_cold, least injection.
-XC outp outn cmfb vcm vbn p2 p2b p1 p1b vdd vss cmfb sc=7.75 sr=5.44 wsw=1
+* Sense caps of about 250 fF (sc = 11 um) against about 1.4 pF of sink gate on
+* cmfb: 125 fF let the late common mode drift past 20 mV at tt and ff_cold,
+* and 500 fF slowed the P1 crossover. Refresh caps of about 500 fF
+* (sr = 15.66 um) load the outputs only in P2, while the integrator holds,
+* and cut a common-mode error to a third a cycle.
+* 1 um switches: 19 kOhm and 1.2 ns at ss_cold, least injection.
+XC outp outn cmfb vcm vbn p2 p2b p1 p1b vdd vss cmfb sc=11 sr=15.66 wsw=1
 
 * estimated wire loads
 Cw1 sump vss 20f
