@@ -1,7 +1,7 @@
 first integrator input-referred offset
 * Input shorted to VCM and DAC1 at code 0: the output drift per cycle over
-* 12 cycles, divided by c1 = 1/4, is the input-referred offset. The first 26
-* cycles let the summing-node common mode settle from the operating point.
+* 12 cycles, divided by c1 = 1/4, is the input-referred offset. The deck
+* starts near the steady common modes and gives them 4 cycles to settle.
 .include spice/integrator1.sp
 .include spice/integrator2.sp
 .param period=488.28125n
@@ -34,16 +34,24 @@ XI1 vinp vinn int1p int1n hi hi hi hi lo lo lo lo lo lo vcmi vcm vrefp vrefn
 XI2 int1p int1n int2p int2n hi hi hi hi lo lo lo lo vcmi vcm vrefp vrefn
 + p1 p1b p1d p1db p2 p2b p2d p2db vbp vbpc vbnc vbn vdd 0 integrator2
 
+* start near the steady common modes
+* The cmfb and summing nodes have no DC path, so without these the operating
+* point leaves them where leakage puts them, and they take over 20 cycles to
+* recover.
+.ic v(int1p)={vcm} v(int1n)={vcm} v(int2p)={vcm} v(int2n)={vcm}
+.ic v(xi1.cmfb)=0.7 v(xi2.cmfb)=0.7
+.ic v(xi1.sump)=0.2 v(xi1.sumn)=0.2 v(xi2.sump)=0.2 v(xi2.sumn)=0.2
+
 .save v(int1p) v(int1n) v(p2) v(vdd)
 .control
-tran 5n 19.2u
+tran 5n 8.45u
 let vd = v(int1p) - v(int1n)
 meas tran vsup find v(vdd) at=1u
 let half = vsup/2
 
-* read the output at the end of P2 of cycles 26 and 38
-meas tran ta when v(p2)=half fall=1 td=13.05u
-meas tran tb when v(p2)=half fall=1 td=18.9u
+* read the output at the end of P2 of cycles 4 and 16
+meas tran ta when v(p2)=half fall=1 td=2.3u
+meas tran tb when v(p2)=half fall=1 td=8.15u
 let ta3 = ta - 3n
 let tb3 = tb - 3n
 meas tran va find vd at=$&ta3
