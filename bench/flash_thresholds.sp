@@ -14,8 +14,25 @@ Rrefn vrefn_source vrefn 10
 Vlatch latch_source 0 PULSE(0 {vdd} {per/2} 2n 2n {per/2-2n} {per})
 Rlatch latch_source latch 100
 
-* one slow ramp from -0.5 V to +0.5 V, 4 mV a cycle after a cycle to settle
-Vramp diff 0 PWL(0 -0.5 {per} -0.5 {per + 250*per} 0.5)
+* coarse ramp from -0.5 V, 20 mV a cycle after a cycle to settle
+* Its decisions fall on every fifth level of the fine ramps, -498 mV + 4k mV.
+Vcoarse coarse 0 PWL(0 -0.5 {per} -0.508 {52*per} 0.512)
+
+* fine ramps at 4 mV a cycle, one window of 8 cycles for each comparator
+* Each window starts at w1 to w8 and ends 32 mV higher. The control section
+* sets the starts from the coarse pass. Between windows the input moves in
+* the first 10 ns of the cycle, while the latches are reset.
+.param w1=0 w2=0 w3=0 w4=0 w5=0 w6=0 w7=0 w8=0 fine=0
+Vfine windows 0 PWL(0 {w1} {per} {w1}
++ {9*per} {w1 + 32m} {9*per + 10n} {w2 + 4m*10n/per}
++ {17*per} {w2 + 32m} {17*per + 10n} {w3 + 4m*10n/per}
++ {25*per} {w3 + 32m} {25*per + 10n} {w4 + 4m*10n/per}
++ {33*per} {w4 + 32m} {33*per + 10n} {w5 + 4m*10n/per}
++ {41*per} {w5 + 32m} {41*per + 10n} {w6 + 4m*10n/per}
++ {49*per} {w6 + 32m} {49*per + 10n} {w7 + 4m*10n/per}
++ {57*per} {w7 + 32m} {57*per + 10n} {w8 + 4m*10n/per}
++ {65*per} {w8 + 32m})
+Bramp diff 0 V = {fine} > 0.5 ? v(windows) : v(coarse)
 
 * force short steps through each decision
 * The default step control strides over the regeneration and misjudges decisions by tens
@@ -57,37 +74,79 @@ Ct8 t8 0 10f
 
 .control
 * use the sparse solver, because KLU runs the flash about six times slower
+* A reset returns to the configured solver, so the fine pass selects it again.
 option sparse
 let per = 488.28125e-9
 save latch vdd t1 t2 t3 t4 t5 t6 t7 t8
 
-* decision cycle of each comparator on the ramp
-* Comparator k decides at the latch edge j*per + per/2 on which its output
-* rises for the last time, so its threshold lies between the ramp at that
-* edge and one period earlier, and the midpoint is read with 2 mV
-* resolution. A latch can power up high and fall on the first decision, so
-* the first rise is not used.
-let stop = 252*per
+* coarse decision cycle of each comparator
+* Comparator k decides at the latch edge n*per + per/2 on which its output
+* rises for the last time, so its threshold lies between -518 mV + 20n mV and
+* 20 mV below. A latch can power up high and fall on the first decision, so
+* the first rise is not used. The fine window of comparator k starts one fine
+* step below that interval and ends one above it.
+let stop = 52*per
 tran 1n $&stop 0 5n
+set coarse = $curplot
 let half = v(vdd)[0]/2
 let missing = 0
-let worst = 0
 foreach k 1 2 3 4 5 6 7 8
-  let ideal = (2*$k - 9)*62.5e-3
   let tk = -1
   meas tran tk when v(t$k)=$&half rise=last
-  let edge = floor((tk - per/2)/per)*per + per/2
-  if edge < 1.5*per
+  let decision = floor((tk - per/2)/per)
+  let found$k = decision > 0.5
+  let start = -0.544 + 0.02*decision
+  if decision < 0.5
     let missing = missing + 1
+    let start = -0.524
     echo "flash_thresholds: comparator $k decided high before the ramp"
-  else
-    let threshold = -0.5 + 4e-3*(edge - per)/per - 2e-3
-    let error = abs(threshold - ideal)*1000
-    if error > worst
-      let worst = error
+  end
+  let start$k = start
+  alterparam w$k = $&start
+end
+set coarse_missing = "$&missing"
+rusage time
+
+* fine decision cycle of each comparator, from 4 mV steps
+* The threshold lies between the level of the decision on which the output
+* rises for the last time in its window and 4 mV below, and the midpoint is
+* read with 2 mV resolution, on the same levels as a single 4 mV ramp. The
+* first decision of the window must be low.
+alterparam fine=1
+reset
+option sparse
+let stop = 65*per
+tran 1n $&stop 0 5n
+set fine = $curplot
+let half = v(vdd)[0]/2
+let missing = $coarse_missing
+let worst = 0
+foreach k 1 2 3 4 5 6 7 8
+  setplot $coarse
+  let found = found$k
+  set found = "$&found"
+  let start = start$k
+  set start = "$&start"
+  setplot $fine
+  if $found > 0.5
+    let begin = (8*$k - 7)*per
+    let end = begin + 8*per
+    let tk = -1
+    meas tran tk when v(t$k)=$&half rise=last from=$&begin to=$&end
+    let decision = floor((tk - begin - per/2)/per)
+    if decision < 0.5
+      let missing = missing + 1
+      echo "flash_thresholds: comparator $k was high at the start of its window"
+    else
+      let ideal = (2*$k - 9)*62.5e-3
+      let threshold = $start + 4e-3*decision
+      let error = abs(threshold - ideal)*1000
+      if error > worst
+        let worst = error
+      end
+      let millivolts = threshold*1000
+      echo "th$k{_mv} = $&millivolts"
     end
-    let millivolts = threshold*1000
-    echo "th$k{_mv} = $&millivolts"
   end
 end
 echo "th_error_max_mv = $&worst"

@@ -64,6 +64,9 @@ IDEAL_RANGE = (-0.9, 0.9)
 INPUT_CAP = {"stab1": 2e-12, "stab2": 0.5e-12}
 
 # Decks run at the corner, each through the kit header and the cells
+# The stability and settling decks keep the configuration's solver, KLU, as on
+# their own rows. The others take the sparse solver, because KLU breaks .noise
+# and slows the flash and the capacitor decks.
 DECKS = {
     "stab1": "bench/stab1.sp",
     "stab2": "bench/stab2.sp",
@@ -74,6 +77,7 @@ DECKS = {
     "ktc": "bench/ktc_noise.sp",
     "swing": "bench/ota_swing.sp",
 }
+KLU_DECKS = ("stab1", "stab2", "settle")
 PARENTS = ("spice/integrator1.sp", "spice/integrator2.sp")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 NOMINAL_THRESHOLDS = [(2 * k - 7) * 0.0625 for k in range(8)]
@@ -83,8 +87,13 @@ class BenchError(Exception):
     pass
 
 
+def cpu_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage)
+
+
 def progress(message):
-    print(f"model_bench: {message}", file=sys.stderr, flush=True)
+    print(f"model_bench: [cpu {cpu_seconds():6.1f} s] {message}", file=sys.stderr, flush=True)
 
 
 def environment(name):
@@ -94,9 +103,8 @@ def environment(name):
     return value
 
 
-def compose(deck, header, netlist, target):
-    # Drop the deck's own copies of the cells, and select the sparse solver
-    # KLU, which the configuration selects, breaks .noise and slows the flash.
+def compose(deck, header, netlist, target, sparse=True):
+    # Drop the deck's own copies of the cells, and select the sparse solver when asked
     with open(netlist) as handle:
         cells = set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.M | re.I))
     with open(deck) as handle:
@@ -110,7 +118,7 @@ def compose(deck, header, netlist, target):
             line = f".include {os.path.abspath(match.group(1))}"
         body.append(line)
         if line.strip().lower() == ".control":
-            body += ["option sparse", "set num_threads=1"]
+            body += (["option sparse"] if sparse else []) + ["set num_threads=1"]
     if ".control" not in [line.strip().lower() for line in body]:
         raise BenchError(f"{deck} has no .control section")
     with open(target, "w") as handle:
@@ -145,7 +153,7 @@ def parent_caps_deck(target):
 def run_deck(name, deck, folder, header, netlist):
     path = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
-    compose(deck, header, netlist, path)
+    compose(deck, header, netlist, path, sparse=name not in KLU_DECKS)
     progress(f"running {name}")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
@@ -582,7 +590,9 @@ def main():
         # Run the same record with the mid-range gain at every output
         constant = dict(parameters, growth1=[1.0] * POINTS, growth2=[1.0] * POINTS)
         codes, _, _ = sine_record(constant, sine_noise, folder, "constant_gain")
-        figures.append(("sndr_constant_gain_db", spectrum.sndr_db(codes, signal_bin, band)))
+        sndr_constant = spectrum.sndr_db(codes, signal_bin, band)
+        figures.append(("sndr_constant_gain_db", sndr_constant))
+        progress(f"constant-gain record: SNDR {sndr_constant:.2f} dB")
         os.remove(os.path.join(folder, "constant_gain.codes"))
 
         # Find the largest stable sine and the overload recovery
@@ -626,14 +636,14 @@ def main():
         # Run the transistor bench's step sequence
         means = step_means(parameters, noise, folder, [volts for _, volts in steps])
         figures += [(name, mean) for (name, _), mean in zip(steps, means)]
+        progress(f"step means: {', '.join(f'{mean:.2f}' for mean in means)} mV")
     except (BenchError, loop_post.PostError, spectrum.SpectrumError, OSError, ValueError,
             KeyError) as error:
         print(f"model_bench: FAILED: {error}", file=sys.stderr)
         return 1
 
     # Print figures and the CPU time
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    minutes = sum(item.ru_utime + item.ru_stime for item in usage) / 60
+    minutes = cpu_seconds() / 60
     figures.append(("model_cpu_min", minutes))
     for name, value in figures:
         print(f"{name} = {value:.6g}")

@@ -1,5 +1,6 @@
 # Model bench tests
 import math
+import re
 import os
 import sys
 from pathlib import Path
@@ -88,6 +89,23 @@ def test_compose_drops_cells_and_selects_sparse(tmp_path):
     assert not any("tgate.sp" in line for line in lines)
     assert any(line.endswith("spice/flash.sp") and os.path.isabs(line.split()[1]) for line in lines)
     assert lines[lines.index(".control") + 1] == "option sparse"
+
+
+def test_compose_keeps_the_configured_solver_when_asked(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.control\nop\n.endc\n.end\n")
+    target = tmp_path / "out.sp"
+    model_bench.compose(str(deck), "header.spice", str(netlist), str(target), sparse=False)
+    lines = target.read_text().splitlines()
+    assert "option sparse" not in lines
+    assert lines[lines.index(".control") + 1] == "set num_threads=1"
+
+
+def test_klu_decks_are_decks_of_the_bench():
+    assert set(model_bench.KLU_DECKS) <= set(model_bench.DECKS)
+    assert not {"flash", "caps", "noise", "ktc"} & set(model_bench.KLU_DECKS)
 
 
 def test_compose_needs_a_control_section(tmp_path):
@@ -318,3 +336,72 @@ def test_stable_search_fails_when_nothing_stays_inside(monkeypatch):
     ranges = {"range1": (-0.01, 0.01), "range2": (-2.0, 2.0)}
     with pytest.raises(model_bench.BenchError):
         model_bench.stable_amplitude(ranges, None, "unused")
+
+
+# Flash threshold deck
+
+SUFFIXES = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_value(text, names):
+    """Evaluate a deck value or {expression} with SPICE suffixes, names as given."""
+    text = text.strip("{}")
+    text = re.sub(r"(?<![\w.])(\d+(?:\.\d*)?(?:e[-+]?\d+)?)(meg|k|m|u|n|p|f)\b",
+                  lambda match: f"({match.group(1)}*{SUFFIXES[match.group(2)]})", text)
+    return eval(text, {}, dict(names))
+
+
+def deck_pwl(lines, source, names):
+    """Corners (times, values) of a PWL source written over continuation lines."""
+    start = next(index for index, line in enumerate(lines) if line.split()[:1] == [source])
+    text = lines[start]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        text += " " + line[1:]
+    body = text[text.index("PWL(") + 4:text.rindex(")")]
+    tokens = re.findall(r"\{[^}]*\}|\S+", body)
+    values = [spice_value(token, names) for token in tokens]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def control_formula(lines, target):
+    """Right-hand side of the first 'let target = ...' line."""
+    for line in lines:
+        match = re.match(rf"\s*let {target} = (.+)$", line)
+        if match:
+            return match.group(1)
+    raise AssertionError(f"no let {target}")
+
+
+@pytest.fixture(scope="module")
+def flash_deck():
+    return (ROOT / "bench" / "flash_thresholds.sp").read_text().splitlines()
+
+
+def test_coarse_decisions_fall_on_fine_levels(flash_deck):
+    period = spice_value("488.28125n", {})
+    times, values = deck_pwl(flash_deck, "Vcoarse", {"per": period})
+    decisions = np.arange(1, 52)
+    levels = np.interp((decisions + 0.5) * period, times, values)
+    assert levels == pytest.approx(-0.498 + 0.020 * (decisions - 1), abs=1e-9)
+
+
+@pytest.mark.parametrize("decision", [1, 4, 23, 28, 47, 51])
+def test_fine_window_brackets_the_coarse_interval(flash_deck, decision):
+    # Coarse decision n: the threshold lies in (level - 20 mV, level]
+    period = spice_value("488.28125n", {})
+    coarse_level = -0.498 + 0.020 * (decision - 1)
+    start = spice_value(control_formula(flash_deck, "start").replace("decision", str(decision)), {})
+    names = {"per": period, **{f"w{k}": start + 0.1 * (k - 3) for k in range(1, 9)}}
+    times, values = deck_pwl(flash_deck, "Vfine", names)
+    begin_text = control_formula(flash_deck, "begin").replace("$k", "3")
+    begin = spice_value(begin_text, {"per": period})
+    steps = np.arange(8)
+    levels = np.interp(begin + (steps + 0.5) * period, times, values)
+
+    # Levels of a single 4 mV ramp, one below and one above the interval
+    assert levels == pytest.approx(coarse_level - 0.024 + 0.004 * steps, abs=1e-9)
+    threshold_text = control_formula(flash_deck, "threshold").replace("$start", repr(start))
+    reported = [spice_value(threshold_text.replace("decision", str(step)), {}) for step in steps]
+    assert reported == pytest.approx(list(levels - 0.002), abs=1e-12)
