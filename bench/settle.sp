@@ -3,7 +3,9 @@ first integrator settling after a full-scale step
 * is held for 2.5 periods, so the settled value is read from the circuit itself.
 .include spice/integrator1.sp
 .include spice/integrator2.sp
-.param period=488.28125n warm=30
+.param period=488.28125n warm=20
+* Even from the common modes below, 10 and 16 warm periods left the kick
+* depth at ss_cold 24 and 12 mV short of its settled value.
 .param tstep={10n + warm*period}
 
 * supplies and references behind their source impedance
@@ -47,17 +49,25 @@ XI1 vinp vinn int1p int1n s1 s2 s3 s4 lo lo lo lo lo lo vcmi vcm vrefp vrefn
 XI2 int1p int1n int2p int2n hi hi hi hi lo lo lo lo vcmi vcm vrefp vrefn
 + p1 p1b p1d p1db p2 p2b p2d p2db vbp vbpc vbnc vbn vdd 0 integrator2
 
+* start near the steady common modes
+* The cmfb and summing nodes have no DC path, so without these the operating
+* point leaves them where leakage puts them, and they take over 20 cycles to
+* recover.
+.ic v(int1p)={vcm} v(int1n)={vcm} v(int2p)={vcm} v(int2n)={vcm}
+.ic v(xi1.cmfb)=0.7 v(xi2.cmfb)=0.7
+.ic v(xi1.sump)=0.2 v(xi1.sumn)=0.2 v(xi2.sump)=0.2 v(xi2.sumn)=0.2
+
 .save v(int1p) v(int1n) v(p2) v(vdd) v(vcmi)
 .save v(xi1.xn.topp) v(xi1.xn.topn) v(xi1.sump) v(xi1.sumn)
 .control
-* stop 1100 ns into the stretched P2, which starts near 14902.5 ns
-tran 1n 16002.5n
+* stop 1100 ns into the stretched P2, which starts near 10019.7 ns
+tran 1n 11119.688n
 let vd = v(int1p) - v(int1n)
 meas tran vsup find v(vdd) at=1u
 let half = vsup/2
 
 * find the start of the stretched P2 and the settled value
-meas tran tp2 when v(p2)=half rise=1 td=14780n
+meas tran tp2 when v(p2)=half rise=1 td=9897.188n
 let tbefore = tp2 - 2n
 let tfinal = tp2 + 1000n
 meas tran v0 find vd at=$&tbefore
@@ -71,7 +81,7 @@ echo "step_v = $&stepv"
 echo "settle_time_ns = $&settle"
 
 * error left when a normal P2 would end, for the model
-meas tran p2_width trig v(p2) val=$&half rise=1 td=14300n targ v(p2) val=$&half fall=1 td=14300n
+meas tran p2_width trig v(p2) val=$&half rise=1 td=9417.188n targ v(p2) val=$&half fall=1 td=9417.188n
 let tend = tp2 + p2_width
 meas tran vend find vd at=$&tend
 let settle_error_ppm = 1e6*abs(vend - vf)/abs(stepv)
