@@ -94,7 +94,7 @@ foreach k 1 2 3 4 5 6 7 8
   let tk = -1
   meas tran tk when v(t$k)=$&half rise=last
   let decision = floor((tk - per/2)/per)
-  let found$k = decision > 0.5
+  let found$k = decision gt 0.5
   let start = -0.544 + 0.02*decision
   if decision < 0.5
     let missing = missing + 1

@@ -2,6 +2,7 @@
 # Model bench
 
 import argparse
+import concurrent.futures
 import math
 import os
 import re
@@ -78,6 +79,11 @@ DECKS = {
     "swing": "bench/ota_swing.sp",
 }
 KLU_DECKS = ("stab1", "stab2", "settle")
+
+# Decks run three at a time, longest first
+# The fault reruns this bench alone after every row, when the cores are idle.
+DECK_WORKERS = 3
+DECK_ORDER = ("settle", "flash", "stab2", "stab1", "noise", "caps", "swing", "ktc")
 PARENTS = ("spice/integrator1.sp", "spice/integrator2.sp")
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 NOMINAL_THRESHOLDS = [(2 * k - 7) * 0.0625 for k in range(8)]
@@ -284,11 +290,17 @@ def swing_terms(table, loop_gain_db, points=POINTS, drop_db=RANGE_DB):
     }
 
 
+def run_decks(decks, folder, header, netlist):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=DECK_WORKERS) as pool:
+        runs = {name: pool.submit(run_deck, name, decks[name], folder, header, netlist)
+                for name in sorted(decks, key=lambda name: (DECK_ORDER + (name,)).index(name))}
+        return {name: run.result() for name, run in runs.items()}
+
+
 def characterise(folder, header, netlist):
-    figures = {name: run_deck(name, deck, folder, header, netlist) for name, deck in DECKS.items()}
     parents = os.path.join(folder, "parents_source.sp")
     parent_caps_deck(parents)
-    figures["parents"] = run_deck("parents", parents, folder, header, netlist)
+    figures = run_decks(dict(DECKS, parents=parents), folder, header, netlist)
     femto = 1e-15
 
     # Capacitors

@@ -405,3 +405,20 @@ def test_fine_window_brackets_the_coarse_interval(flash_deck, decision):
     threshold_text = control_formula(flash_deck, "threshold").replace("$start", repr(start))
     reported = [spice_value(threshold_text.replace("decision", str(step)), {}) for step in steps]
     assert reported == pytest.approx(list(levels - 0.002), abs=1e-12)
+
+
+def test_deck_order_holds_every_deck():
+    assert sorted(model_bench.DECK_ORDER) == sorted(model_bench.DECKS)
+
+
+def test_run_decks_keeps_each_deck_and_raises_a_failure(monkeypatch):
+    def fake_run(name, deck, folder, header, netlist):
+        if name == "broken":
+            raise model_bench.BenchError("broken: ngspice failed")
+        return {"length": [len(deck)]}
+
+    monkeypatch.setattr(model_bench, "run_deck", fake_run)
+    figures = model_bench.run_decks({"parents": "ab", "settle": "abc"}, "folder", "header", "netlist")
+    assert figures == {"settle": {"length": [3]}, "parents": {"length": [2]}}
+    with pytest.raises(model_bench.BenchError):
+        model_bench.run_decks({"settle": "abc", "broken": "a"}, "folder", "header", "netlist")
