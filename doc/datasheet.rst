@@ -124,13 +124,15 @@ Operating conditions
 Like every second-order loop with few levels, the modulator is stable only
 below full scale. The model, with each integrator clipped at its OTA's
 measured output and its gain following that output, converts sines up to
--0.2 dBFS at tt, ss_cold and ff_cold and up to -0.3 dBFS at ss_hot, where
+-0.2 dBFS at tt, ss_cold and ff_cold and up to -0.4 dBFS at ss_hot, where
 the second integrator reaches the end of its OTA's range. The usable range
 is therefore stated as -1 dBFS (0.89 V peak). After an input of +1.2 V for
 64 cycles, the loop converts +0.5 V again at once: in the model at every
 corner, and on transistors at tt, the first sinc²-weighted mean of 128
 codes after the return is within 10 mV of the input, although the codes
-stay at +4 for 8 to 13 cycles. No overload detector is needed.
+stay at +4 for 8 to 13 cycles. The transistor figure, 507.33 mV with 13
+codes at +4, comes from ``make overload`` on commit 14cca93 (schematic,
+array extracted). No overload detector is needed.
 
 The benches drive the input through 100 Ohm a side, the references through
 5 to 10 Ohm and the clock through 100 Ohm with 2 ns edges. The references
@@ -148,7 +150,7 @@ before the delayed P2 rises. CODE is registered with SEL, so it holds the
 decision that the flash latched at the previous fall of P2. The loop bench
 holds RST_N low for the first 792 ns with the clock running, and that is
 the sequence that was simulated. The integrators' common modes settle
-within 20.9 us of the end of a supply ramp at every corner.
+within 17.9 us of the end of a supply ramp at every corner.
 
 Input multiplexer
 -----------------
@@ -195,20 +197,16 @@ every mode, apart from the input switches' own charge and leakage, which
 Performance
 -----------
 
-Every figure below comes from the ``.ci/run`` of commit c692f72 in a clean
-clone, unless a row names another run. Rows marked de74a24 come from the
-``.ci/run`` of that commit, on the circuit with the input multiplexer and the
-resized second integrator. That run did not finish, because its loop runs
-passed their 45-minute limit, so the loop rows still describe the circuit
-before those changes. In that run the start-up row regressed to 59.9 us at
-ff_cold and 61.9 us at ss_hot, past the 50 us allowed. It stands open, and
-the start-up row below still describes the circuit before those changes. Transistor rows simulate the
-schematic of every block, with estimated wire loads, and the DAC unit array
-drawn and its capacitance extracted. Model rows come from the real-number
-model with parameters that the model bench takes, at the same corner, from
-decks of the same netlists. The corners are tt (1.8 V, 27 °C), ss_cold
-(1.62 V, -40 °C, resistors and capacitors high), ss_hot (1.62 V, 85 °C,
-high) and ff_cold (1.98 V, -40 °C, low).
+Every figure below comes from the ``.ci/run`` of commit 96c6baa in a clean
+clone. Transistor rows simulate the schematic of every block, with
+estimated wire loads, and the DAC unit array drawn and its capacitance
+extracted. The stability rows judge each integrator's own network as its
+parent builds it, with the loop broken between the network and its OTA.
+Model rows come from the real-number model with parameters that the model
+bench takes, at the same corner, from decks of the same netlists. The
+corners are tt (1.8 V, 27 °C), ss_cold (1.62 V, -40 °C, resistors and
+capacitors high), ss_hot (1.62 V, 85 °C, high) and ff_cold (1.98 V,
+-40 °C, low).
 
 .. list-table::
    :header-rows: 1
@@ -223,95 +221,100 @@ high) and ff_cold (1.98 V, -40 °C, low).
      - Source
    * - Mean of 128 codes, -0.5 V step (mV)
      - -510 to -490
-     - -500.00
      - -500.06
-     - -500.12
-     - -500.42
+     - -500.18
+     - -500.06
+     - -500.24
      - schematic, array extracted, ``loop``
    * - Mean of 128 codes, 0 V step (mV)
      - -10 to 10
      - 0.00
      - 0.00
-     - 0.06
-     - -0.06
+     - 0.00
+     - 0.00
      - schematic, array extracted, ``loop``
    * - Mean of 128 codes, +0.5 V step (mV)
      - 490 to 510
-     - 500.30
-     - 500.06
+     - 500.18
      - 500.12
-     - 500.66
+     - 499.94
+     - 500.36
+     - schematic, array extracted, ``loop``
+   * - count(SEL) against count(T) a cycle earlier, largest difference
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
      - schematic, array extracted, ``loop``
    * - Supply power, references excluded (uW)
      - at most 600, tt
-     - 432.6
-     - 375.6
-     - 390.5
-     - 471.5
+     - 432.9
+     - 376.0
+     - 390.6
+     - 472.0
      - schematic, array extracted, ``loop``
    * - First-integrator settling to 0.05% after a full-scale step (ns)
      - at most 200
      - 128.6
      - 133.9
-     - 159.6
-     - 100.3
-     - schematic, array extracted, ``settle``, de74a24
+     - 159.5
+     - 100.0
+     - schematic, array extracted, ``settle``
    * - Lowest top-plate / summing-node voltage of the first integrator in that step (mV)
      - printed
-     - -128.0 / -68.8
-     - -83.0 / -57.7
-     - -92.4 / -41.0
-     - -137.5 / -91.8
-     - schematic, array extracted, ``settle``, de74a24
+     - -102.9 / -68.2
+     - -95.2 / -56.0
+     - -88.3 / -40.8
+     - -116.6 / -92.4
+     - schematic, array extracted, ``settle``
    * - First-integrator offset before trim, \|mean\| + 3 sigma of 30 samples (mV)
      - at most 5, tt
-     - 3.19
+     - 3.34 (mean 0.00, sigma 1.11)
      -
      -
      -
      - schematic, array extracted, ``offset``
    * - OTA1 phase margin, differential / common mode, worse phase (deg)
      - 60 / 45
-     - 69.3 / 75.9
-     - 65.6 / 85.5
-     - 69.6 / 76.0
-     - 66.8 / 76.6
-     - schematic, ``integrator1_network`` with ``ota``, loaded by
-       ``integrator2_network``, ``stab1``, de74a24
+     - 69.3 / 75.8
+     - 65.6 / 85.4
+     - 69.6 / 75.9
+     - 66.8 / 76.5
+     - schematic, ``integrator1_network`` with ``ota``, loaded by ``integrator2_network``, ``stab1``
    * - OTA2 phase margin, differential / common mode, worse phase (deg)
      - 60 / 45
-     - 79.8 / 77.5
-     - 81.0 / 83.3
-     - 81.8 / 77.7
-     - 78.0 / 77.7
-     - schematic, ``integrator2_network`` with ``ota2``, ``stab2``, de74a24
+     - 89.5 / 71.4
+     - 91.4 / 73.5
+     - 91.4 / 71.1
+     - 87.9 / 71.8
+     - schematic, ``integrator2_network`` with ``ota2``, ``stab2``
    * - Second-integrator settling error at the flash's latch after a 1 V step (ppm)
      - at most 1000, the project's own
-     - 157
-     - 146
-     - 1.5
-     - 21
-     - schematic, ``settle2``, design runs on commit 21a5811
+     - 159
+     - 140
+     - 108
+     - 180
+     - schematic, ``settle2``
    * - Offset in zero / swap mode against normal mode (uV)
      - within 20, the project's own
-     - -0.001 / -0.19
-     - 0.13 / -0.21
-     - 0.03 / 0.39
-     - 0.002 / 0.87
-     - schematic, array extracted, ``offset_modes``, design runs on commit
-       21a5811
+     - -0.01 / -0.43
+     - 0.20 / -0.60
+     - 0.02 / 0.19
+     - 0.03 / -0.55
+     - schematic, array extracted, ``offset_modes``
    * - VREFP / VREFN current, largest deviation of the three step averages (%)
      - at most 1, the project's own
-     - 0.08 / 0.10
-     -
-     -
-     -
-     - schematic, array extracted, ``loop``, a design run on commit 21a5811
+     - 0.05 / 0.06
+     - 0.03 / 0.03
+     - 0.05 / 0.09
+     - 0.05 / 0.02
+     - schematic, array extracted, ``loop``
    * - Start-up to both common modes within 20 mV (us)
      - at most 50
      - 13.6
-     - 20.9
-     - 13.6
+     - 17.9
+     - 13.1
      - 13.1
      - schematic, array extracted, ``startup``
    * - Largest DAC unit deviation from the array mean (%)
@@ -323,42 +326,42 @@ high) and ff_cold (1.98 V, -40 °C, low).
      - extracted array, ``dac_caps``
    * - SNDR, -2 dBFS at 1031.25 Hz, 8 kHz band (dB)
      - at least 80
-     - 88.83
-     - 90.39
-     - 88.30
-     - 89.73
+     - 88.85
+     - 90.60
+     - 88.19
+     - 89.71
      - model
    * - SFDR, worst of 20 seeds of 1% (3 sigma) element mismatch (dB)
      - at least 85
-     - 103.19
-     - 104.93
-     - 103.17
-     - 103.65
+     - 103.15
+     - 103.88
+     - 98.72
+     - 103.69
      - model
    * - SFDR with a thermometer encoder, same seeds (dB)
      - stretch, at least 85
-     - 58.06
+     - 58.09
      - 58.12
-     - 58.06
-     - 58.16
+     - 58.11
+     - 58.20
      - model
    * - Largest stable sine, integrators within 20 dB of their OTA's mid-range gain (dBFS)
      - at least -1.0, the project's own
      - -0.2
      - -0.2
-     - -0.3
+     - -0.4
      - -0.2
-     - model, design runs on commit 21a5811
+     - model
    * - Recovery after +1.2 V for 64 cycles, to a sinc² mean within 10 mV of +0.5 V (cycles)
      - at most 64, the project's own
      - 0
      - 0
      - 0
      - 0
-     - model, design runs on commit 21a5811
+     - model
    * - Step means, -0.5 / 0 / +0.5 V (mV)
      - agree with the transistors within 5
-     - -499.94 / 0.00 / 499.94
+     - -499.94 / 0.06 / 499.88
      -
      -
      -
@@ -395,7 +398,7 @@ high) and ff_cold (1.98 V, -40 °C, low).
 The stretch rows gate nothing: a model SNDR of 88 dB, and the SFDR that a
 plain thermometer encoder would give with the same 20 mismatch seeds (at
 least 85 dB). The model's step means are compared with the transistors'
-at tt, and agree within 0.36 mV against the 5 mV allowed.
+at tt, and agree within 0.30 mV against the 5 mV allowed.
 
 The three step inputs sit on quantizer levels, where the loop hardly moves.
 With the last step at +0.31 V, between two levels, the transistor loop
@@ -430,20 +433,20 @@ The model's in-band noise at the modulator input, term by term:
      - 1.31e-10
      - 1.10e-10
    * - OTA1, flicker included
-     - 3.16e-10
-     - 2.22e-10
-     - 3.68e-10
-     - 2.48e-10
+     - 2.96e-10
+     - 2.06e-10
+     - 3.39e-10
+     - 2.35e-10
    * - the rest (second integrator's kT/C)
      - 0.02e-10
      - 0.01e-10
      - 0.02e-10
      - 0.01e-10
    * - sum, and the SNR it allows at -2 dBFS
-     - 4.42e-10, 88.5 dB
-     - 3.08e-10, 90.1 dB
-     - 5.01e-10, 88.0 dB
-     - 3.59e-10, 89.4 dB
+     - 4.22e-10, 88.7 dB
+     - 2.93e-10, 90.3 dB
+     - 4.72e-10, 88.2 dB
+     - 3.47e-10, 89.6 dB
 
 The model's SNDR in the performance table lies within 0.3 dB of these
 SNRs, because noise, not quantization, sets it.
@@ -522,15 +525,21 @@ What is estimated and what is not checked
 - The model's first-integrator settling error is the residue that the
   ``settle`` bench leaves after a full-scale step, applied as a linear
   error. Its second integrator's is still estimated from the ``stab2``
-  loop crossover, not from ``settle2``.
+  loop crossover, not from ``settle2`` or a transfer deck.
 - The model's integrators clip at their OTA's saturated output, and their
   pole error follows the OTA's gain at the present output, both read by
   ``ota_swing`` at the corner. The model has no slewing.
 - The transistor loop at tt reads a third harmonic of -81.8 dBc and a
   second of -97.8 dBc for a -2 dBFS, 2 kHz sine (``make sine`` on commit
-  3cfdd44, bench options). The model does not show it, and whether it is
-  the circuit's or the simulator's is not known, so the model's SNDR may be
-  optimistic by up to about 8 dB at tt.
+  3cfdd44, bench options). With bypass off and nothing else changed, the
+  same run read -86.3 and -85.7 dBc, so the loop bench's tolerance does
+  not resolve harmonics at that level. At a tighter tolerance the first
+  integrator also shows a memory of the previous DAC code (about 0.3 mV a
+  code at the input at tt). The model carries neither, so its SNDR may be
+  optimistic by up to about 8 dB at tt. Both stay open until the
+  integrators' charge transfer is measured at a converged tolerance.
+- The crossed corners of the design notes were run before the second
+  integrator's common-mode feedback was resized, and were not run again.
 - The flash thresholds in the model are those of the corner without
   mismatch. Random comparator offsets of 18 to 35 mV (sigma) were measured
   over 30 mismatch samples at tt. ``make model-flash-offsets`` runs the

@@ -219,6 +219,88 @@ OTA offset above its allocation
    (mean -0.09 mV, sigma 1.02 mV). Run: ``ota_op`` and ``offset`` at tt,
    30 samples.
 
+Late common mode of the second integrator past the start-up window
+   Symptom: in the ``.ci/run`` of commit de74a24 the start-up row read
+   61.9 us at tt, 59.9 us at ss_cold and 13.1 us at ss_hot, and at ff_cold a
+   common mode was still outside the 20 mV window when the run ended. Before
+   the second integrator's common-mode feedback was resized it read 13.1 to
+   20.9 us. Earlier versions of this note, the README, the datasheet and
+   ``signoff/pending`` put the 59.9 and 61.9 us at ff_cold and ss_hot. The
+   run folders of that commit give the corners above, and the same bench on
+   the same tree gave the same four figures again on this machine. Cause:
+   not a slow start. The second integrator had 125 fF of sense capacitance
+   against about 1.4 pF of sink gate on its cmfb node, and 60 fF of refresh
+   capacitance. Over every sample of the last 8 cycles of that run, its
+   output common mode spread over 31 mV at tt and 56 mV at ff_cold, and at
+   ff_cold its mean sat 21.9 mV above VCM. The likely mechanism, not
+   shown by a run of its own, is that the switches' charge injection into
+   the cmfb node is corrected only through the refresh capacitors, so the
+   steady error grows as they shrink, while the small sense capacitors
+   leave the common-mode loop too weak to hold the output through the
+   code-dependent kicks of each phase. Fix: sense capacitors of about
+   250 fF (sc = 11 um) and refresh capacitors of about 500 fF
+   (sr = 15.66 um). The refresh capacitors load the outputs only in P2,
+   while the second integrator holds, so they do not slow its P1
+   crossover, and they take a common-mode error to a third a cycle. The
+   start-up and settle2 benches now print each integrator's steady
+   common-mode error and its ripple, read late in each phase as the
+   start-up row reads it. Runs: ``startup`` at ss_cold with four sizings
+   (sc, sr of 7.75 and 15.66, 11 and 15.66, 15.66 and 15.66, 15.66 and
+   11 um) gave 19.9, 17.9, 19.9 and 20.4 us, the second integrator's
+   late-phase ripple 5.4, 0.9, 1.2 and 2.5 mV and its mean error -9.1 to
+   -12.0 mV. The kept sizing then gave 13.6 us at tt, 13.1 us at ss_hot
+   and 13.1 us at ff_cold, and ``settle2`` 159, 140, 108 and 180 ppm at tt,
+   ss_cold, ss_hot and ff_cold against the 1000 allowed. With the 500 fF
+   sense capacitors of the cmfb defaults, the settle2 copy of R20 had
+   left 1130 ppm at ss_hot.
+
+   The table gives the steady common-mode error and ripple of both
+   integrators in the ``.ci/run`` of commit 96c6baa, against the 20 mV
+   window of the start-up row. ``startup`` reads them late in each phase
+   over the last 8 of its 140 cycles, with the loop converting 0 V.
+   ``settle2`` reads them at the same instants over the 8 cycles before
+   its step, with both DACs static.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (mV)
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_cold
+      * - ``startup``, first integrator, error / ripple
+        - -0.8 / 8.2
+        - -12.0 / 3.9
+        - 4.4 / 5.4
+        - -8.4 / 10.1
+      * - ``startup``, second integrator, error / ripple
+        - 2.8 / 13.6
+        - -10.2 / 0.9
+        - 5.2 / 5.7
+        - 3.9 / 22.9
+      * - ``settle2``, first integrator, error / ripple
+        - 5.4 / 12.1
+        - -4.0 / 20.8
+        - 12.7 / 10.0
+        - -0.6 / 18.5
+      * - ``settle2``, second integrator, error / ripple
+        - 3.9 / 10.5
+        - -7.7 / 3.8
+        - 6.9 / 5.9
+        - 1.1 / 18.9
+
+   The error is the mean and the ripple the spread from lowest to highest
+   of the 16 late-phase samples. The closest to the window are the first
+   integrator at ss_cold, whose mean of -12.0 mV and spread of 3.9 mV leave
+   at least 4 mV, and the second integrator at ff_cold, whose samples
+   spread over 22.9 mV about a mean of 3.9 mV and stay inside the window,
+   as the row shows. ``settle2`` starts
+   from ``.ic`` values and reads cycles 4 to 11, so its figures still hold
+   some of the common modes' settling from those values (the first
+   integrator at ss_cold ends near the -12 mV of the start-up bench), and
+   the start-up bench gives the steady ones.
+
 Flash
 -----
 
@@ -598,8 +680,14 @@ with the DAC unit array extracted.
        second integrator's kT/C
 
 The second-order NTF holds when the first integrator's coefficient is 1/4,
-the second's 2 and the flash step 125 mV. Every deck runs with ``option
-sparse``, because KLU breaks .noise and slows the flash six times.
+the second's 2 and the flash step 125 mV. The flash, noise and capacitor
+decks run with ``option sparse``, because KLU breaks .noise and slows the
+flash six times and the capacitor deck thirteen times. ``stab1``, ``stab2``
+and ``settle`` keep the configuration's KLU solver, as on their own rows,
+which took 40 to 60% off their time. OTA2's loop gain at ss_hot moved by
+0.0005 dB with the solver, and the model's records with it (SNDR by
+0.09 dB, the largest stable sine by one 0.1 dB step), so figures of this
+table before commit bc9cf92 differ from later ones by that much.
 
 Noise is an estimate, because ngspice has no periodic noise analysis. The
 kT/C term is white with a variance four times the differential noise that
@@ -614,7 +702,7 @@ as seeded samples (noise seed 2612, 2613 for the step run) and printed as
 its in-band power at the modulator input.
 
 The table gives what the model bench took from the decks and what the
-model gave, in the ``.ci/run`` of commit c692f72.
+model gave, in the ``.ci/run`` of commit 96c6baa.
 
 .. list-table::
    :header-rows: 1
@@ -625,25 +713,25 @@ model gave, in the ``.ci/run`` of commit c692f72.
      - ss_hot
      - ff_cold
    * - OTA1 DC loop gain (dB), crossover (MHz)
-     - 70.3, 14.0
-     - 71.1, 15.6
-     - 69.5, 11.8
-     - 71.1, 18.2
+     - 70.2, 13.4
+     - 71.0, 14.9
+     - 69.4, 11.1
+     - 71.0, 17.6
    * - OTA2 DC loop gain (dB), crossover (MHz)
-     - 60.6, 7.4
-     - 61.4, 8.3
-     - 60.1, 6.2
-     - 60.6, 9.5
+     - 60.3, 7.8
+     - 61.3, 8.5
+     - 59.9, 6.4
+     - 60.3, 10.3
    * - pole errors 1 - p1, 1 - p2 (ppm)
-     - 88, 468
-     - 82, 445
-     - 98, 520
-     - 78, 438
+     - 89, 480
+     - 82, 452
+     - 99, 528
+     - 80, 454
    * - first integrator settling error (ppm)
-     - 1.4
-     - 1.2
-     - 2.4
-     - 2.0
+     - 0.6
+     - 0.2
+     - 2.6
+     - 0.6
    * - c1, c2
      - 0.2535, 1.998
      - 0.2531, 1.998
@@ -670,15 +758,15 @@ model gave, in the ``.ci/run`` of commit c692f72.
      - -2.3
      - -3.0
    * - SNDR (dB)
-     - 88.83
-     - 90.39
-     - 88.30
-     - 89.73
+     - 88.85
+     - 90.60
+     - 88.19
+     - 89.71
    * - SFDR, worst of 20 mismatch seeds, tree / thermometer (dB)
-     - 103.19 / 58.06
-     - 104.93 / 58.12
-     - 103.17 / 58.06
-     - 103.65 / 58.16
+     - 103.15 / 58.09
+     - 103.88 / 58.12
+     - 98.72 / 58.11
+     - 103.69 / 58.20
    * - largest swing, first / second integrator (V)
      - 0.46 / 0.58
      - 0.46 / 0.58
@@ -686,19 +774,21 @@ model gave, in the ``.ci/run`` of commit c692f72.
      - 0.46 / 0.58
 
 c1 is 1.4% above 1/4 because Cs1 is extracted and Cf1 is not (see the DAC
-array section). The model's step means at tt are -499.94, 0.00 and
-+499.94 mV against -500.00, 0.00 and +500.30 mV on transistors, so the two
-agree within 0.36 mV.
+array section). The model's step means at tt are -499.94, +0.06 and
++499.88 mV against -500.06, 0.00 and +500.18 mV on transistors, so the two
+agree within 0.30 mV.
 
 Second DAC unit drawn 2.80 um wide
    The planted model fault draws the P unit of DAC2's fourth element 2.80
    um wide instead of 3.80 um (``tests/faults/dac2_unit_width.patch``).
    DAC2's errors are shaped only by the first integrator, so the
-   element's 13% error reaches the band as distortion. The model's SNDR
-   falls to 74.9 to 75.2 dB at the four corners, and the row fails. The
-   transistor rows would not see it, because the step inputs sit on
-   quantizer levels. Run: the fault run of the ``.ci/run`` of commit
-   c692f72. Scratch runs of the model with ideal parameters gave 71 dB
+   element's 13% error reaches the band as distortion. In the fault run
+   of the ``.ci/run`` of commit c692f72 the model's SNDR fell to 74.9 to
+   75.2 dB at the four corners. The fault is now judged on the project's
+   row ``model_sndr_typical``, the same 80 dB at tt alone, so that it
+   reruns one model bench instead of four, and it read 75.02 dB there
+   in the ``.ci/run`` of commit 96c6baa. The transistor rows would not see it,
+   because the step inputs sit on quantizer levels. Scratch runs of the model with ideal parameters gave 71 dB
    with the fourth element 20% low and 79.6 dB with the first element
    17.5% low, so the mid-scale elements matter most.
 
@@ -733,13 +823,23 @@ Known answer of the noise analysis 19% low with the real switches
    the kit's shortfall stays in view. Run: ``ktc_noise`` through the model
    bench at tt.
 
-Flash thresholds by one slow ramp
-   ``flash_thresholds`` bisected all eight thresholds in ten runs. It now
-   ramps the input once from -0.5 to +0.5 V at 4 mV a cycle and reads each
+Flash thresholds by one slow ramp, then by two passes
+   ``flash_thresholds`` bisected all eight thresholds in ten runs. It then
+   ramped the input once from -0.5 to +0.5 V at 4 mV a cycle and read each
    threshold from the cycle in which its comparator turns, with 2 mV
-   resolution. At tt it took 143 s against 65 s and read every threshold
+   resolution. At tt that took 143 s against 65 s and read every threshold
    within 2.5 mV of its nominal value. The sigmas of the flash entry above
-   (18 to 35 mV over 30 samples) were taken with the bisection.
+   (18 to 35 mV over 30 samples) were taken with the bisection. The ramp
+   then took 280 to 310 s inside the model bench on a loaded machine, so the
+   deck now runs a coarse ramp at 20 mV a cycle (52 cycles) that brackets
+   each threshold, and then one window of 8 cycles a comparator at 4 mV a
+   cycle, whose decisions fall on the levels of the single ramp. The first
+   decision of each window must be low. At tt and ss_hot, and on mismatch
+   sample 10002, both decks gave the same eight thresholds, and the deck
+   took 100 to 130 s. A ``reset`` between the passes returns ngspice to the
+   configured KLU solver, so the deck selects the sparse solver again after
+   it. Runs: the model bench at tt and ss_hot on commit 14cca93, and
+   ``flash_thresholds --samples 2 --seed 1`` with each deck.
 
 Flash thresholds read a volt off at ss_hot and ff_cold
    Symptom: the model bench printed a largest threshold error of 941.5 mV
@@ -786,6 +886,21 @@ Model integrators that never clipped
    codes at +4 after the return. Run: the model bench at the four corners
    with the committed stab2 deck of commit 718bb55 in place of the new
    one (``build/helper_model/after``).
+
+Transistor loop after an overload
+   ``make overload`` runs the transistor loop at tt with 0 V for 16
+   cycles, +1.2 V for 64 cycles and then +0.5 V until cycle 352. During the
+   overload 62 of the 64 codes were +4. After the return the codes stayed
+   at +4 for 13 cycles, and the first sinc² mean of 128 codes read
+   507.33 mV, already within 10 mV of the input, so the recovery count is
+   0 cycles. The last window read 500.06 mV. The first integrator's
+   differential output reached +1.62 V and the second's +1.68 V, both past
+   their OTAs' linear range, and neither stayed there. No overload detector
+   is needed. Run: ``make overload`` on commit 14cca93 (schematic, array
+   extracted), 33.4 minutes of analysis time with up to eight other runs
+   beside it. The figure that the datasheet quoted before (0 cycles, 13
+   codes at +4) came from an earlier run whose commit and record were not
+   kept.
 
 OTA range at ss_hot narrower than the budget
    Symptom: ``ota_swing`` reads each OTA's gain within 20 dB of its
@@ -965,76 +1080,260 @@ Loop bench at ff_cold past 30 minutes in CI
    load of the machine differs between the two runs, so the margin at
    ff_cold is small. Runs: ``.ci/run`` of commits 04c578c and c692f72.
 
-Start-up past 50 us after the multiplexer and the second integrator's resizing
-   Symptom: in the ``.ci/run`` of commit de74a24 the start-up bench read
-   59.9 us at ff_cold and 61.9 us at ss_hot against the 50 us allowed, and
-   13.1 us at ss_cold. The run of commit c692f72 read 13.1 to 20.9 us, and
-   each run now took 15 to 16 minutes of analysis time against 6.4 to 9.2.
-   Cause: not found. The second integrator's common-mode feedback now has
-   a quarter of its former sense capacitance and half its refresh
-   capacitance, which moves less charge a cycle while the common modes
-   settle from the supply ramp, and the multiplexer's latches are new.
-   Fix: none yet. The row stands in ``signoff/pending`` until it is met
-   again.
-
 Loop bench past its 45 minutes after the multiplexer and the second
 integrator's resizing
    Symptom: in the ``.ci/run`` of commit de74a24 every loop run had used
    33 to 34 minutes of CPU time when its 45 minutes of wall time ran out,
    with eight offset samples beside the four loop runs on eight cores. The
-   same bench had used 24.6 to 28.0 minutes in the run of commit c692f72,
-   and a loop run at tt on the tree of commit 21a5811 took 48.9 minutes of
-   analysis time with up to seven runs beside it. Cause: not measured.
-   The candidates are the second integrator's smaller common-mode feedback
-   capacitors (sc = 7.75 um, sr = 5.44 um, from 15.66 um and 11 um), which
-   make faster nodes, and the multiplexer's latches. Fix: the bench's limit
-   is 90 minutes, twice the recorded wall time, and the cost per cycle
-   stays to be found. The plan's 30 minutes a corner is missed.
+   same bench had used 24.6 to 28.0 minutes in the run of commit c692f72.
+   Cause: mostly the load of the machine, not the circuit. A 40-cycle copy
+   at tt took 42,008 Newton iterations with the second integrator's
+   former common-mode feedback and 42,196 with the resized one, so that
+   feedback is not the cause. The multiplexer added 8 to 11% a cycle
+   (R28). Every other bench also ran about twice as long in that run as in
+   the run of commit c692f72, with more decks on the same eight cores.
+   Fix: the bench's limit is 90 minutes, and the load beside it is cut
+   (entries below). The loop's own options stay, because looser ones moved
+   its figures (next entry). A whole loop run at tt took 37.5 minutes of
+   analysis time with up to eight other runs beside it, and read -500.06,
+   0.00 and +500.18 mV, 432.9 uW and reference-current spreads of 0.05%
+   and 0.06%, on commit 14cca93.
 
-   The table gives ngspice's analysis time of each bench in the run of
-   commit c692f72, in minutes, and the model bench's CPU time.
+Looser time-step control moves the loop's step means and common mode
+   Symptom: on the 40-cycle copy at tt, ``set xtrtol=14`` cut the Newton
+   iterations by 30%, ``option chgtol=1e-13`` by 24%, and the two together
+   by 54%, while abstol = 1e-10 and vntol = 1e-5 changed nothing. The whole
+   loop run at tt with xtrtol = 14 read -499.58, +0.18 and +499.64 mV
+   against -500.06, 0.00 and +500.18 mV at the bench's options, and
+   d_cosim warned 231 times that the XSPICE time fell behind the encoder's.
+   The start-up bench with both options read the first integrator's common
+   mode 20.6 mV from VCM at tt, against 0.8 mV at its own options, and
+   missed its row. Cause: the common-mode feedback and summing nodes hold
+   their charge on capacitors alone, and a looser truncation-error control
+   lets that charge drift. Fix: none of these options is kept. Runs: copies
+   of ``loop`` and ``startup`` at tt and ff_cold on commit 14cca93.
+
+Offset deck warm-up
+   Symptom: the offset deck ran 39 cycles to read 12, about 2.2 CPU
+   minutes a sample, 30 samples in CI. Cause: its first 26 cycles only
+   let the common-mode feedback and summing nodes leave the operating
+   point, which puts them where leakage does. Cycle-by-cycle traces showed
+   the drift a cycle still moving until cycle 22 to 25 (from -311 to
+   -323 uV a cycle in sample 1), so the old warm-up was barely enough. Fix:
+   ``.ic`` lines start those nodes near their steady values, as in
+   ``settle2``, and the same 12 cycles are read after 4. On samples 1 to 6
+   at tt the two decks differ by at most 0.0027 mV, and the short one took
+   44% of the Newton iterations. Runs: both decks on the same six samples,
+   before and after the second integrator's resizing (at most 0.0038 mV
+   apart before it).
+
+Settle deck warm-up
+   Symptom: ``settle`` runs 13 times in CI (four rows, four model decks,
+   four runs of the OTA fault and the model fault's one), 4 to 5 minutes
+   each on a loaded machine. Fix: the same ``.ic`` lines and 20 warm
+   periods instead of 30. With 10 and 16 warm periods the kick depth at
+   ss_cold still read -72.6 and -84.0 mV, against -96.3 mV from the
+   former deck. With 20 the settling time moved by at most 0.17 ns, the
+   settling error not at all (0.198 against 0.395 ppm at ss_cold, the
+   deck's 0.1 uV resolution), and the kick depths by at most 1.7 mV. The
+   OTA fault still fails the row (244 ns at tt, 754 ns at ss_hot). Runs:
+   both decks at every corner on commit 14cca93, and the fault at tt and
+   ss_hot.
+
+Model bench past 10 minutes a corner
+   Symptom: the model bench took 15.1 CPU minutes at tt and 15.9 at
+   ss_hot on a loaded machine, against the 10 that the plan allows.
+   Cause: the flash ramp (281 to 309 s), the settle deck (about 380 s) and
+   the stability decks on the sparse solver. Each of the model's records
+   takes about 0.6 s, so its runs (about 50 s in all) and ``ota_swing``
+   (2 to 5 s) are not the cost. Fix: the flash deck's two passes, and KLU
+   for ``stab1``, ``stab2`` and ``settle`` (see the model section). The
+   bench then took 8.9 CPU minutes at tt and 9.8 at ss_hot, before the
+   settle deck's shorter warm-up, and 8.4 at ss_cold and 9.5 at ff_cold.
+   The largest stable sine's search was kept as it is, because the swing
+   does not grow monotonically with level (+0.536 V at -0.3 dBFS and
+   +0.534 V at -0.2 dBFS at tt). The DAC2 fault reruns the bench alone
+   after every row, when most cores are idle, so its decks now run three at
+   a time, longest first. At tt beside four other runs the bench then took
+   3.8 minutes of wall time and 7.4 of CPU time, with every figure as
+   before. Runs: the model bench at each corner on commits 14cca93 and
+   bc9cf92, and at tt on commit 96c6baa.
+
+Three-mode offset deck warm-up
+   Symptom: ``offset_modes`` runs at reltol 1e-4 and took 9.6 to 10.6
+   minutes a corner in the ``.ci/run`` of commit 879df96, and started last
+   of the rows, so it set the end of the rows. Its first 16 cycles only let
+   the common modes settle from the operating point. Fix: the same ``.ic``
+   lines as the other short decks, and every mode change, input step and
+   read moved 10 cycles earlier. The zero and swap offsets moved by at most
+   1.4 uV (swap at ff_cold, from +0.82 to -0.55 uV), against the 20 uV of
+   their rows, and the sampling lead stayed at 1.15, 1.62, 1.67 and
+   0.76 ns. Runs: both decks at every corner on commits 879df96 and
+   96c6baa.
+
+Flash window flag written to a file
+   Symptom: the model bench's folder held an empty file named ``0.5``.
+   Cause: in the flash deck's control section, ``let found = decision >
+   0.5`` took ``>`` as a redirection, so the flag held the decision cycle
+   rather than 0 or 1. The test that followed it still read a found
+   threshold as found, so no threshold was wrong. Fix: ``gt``. Run:
+   ``flash_thresholds`` at tt and ff_cold, with the same thresholds as
+   before.
+
+Whole CI run
+   The table gives each bench's analysis time a corner in the ``.ci/run``
+   of commit 96c6baa, in minutes, as ``.ci/run`` prints it (the model bench's
+   wall time, because it runs its own decks). Every run shares the eight
+   cores with up to seven others, and a whole-loop run takes about a
+   quarter longer at ff_cold than at tt.
 
    .. list-table::
       :header-rows: 1
 
-      * - Bench
+      * - Run
         - tt
         - ss_cold
         - ss_hot
         - ff_cold
+        - Runs
+        - Minutes in all
       * - loop
-        - 24.6
-        - 23.7
-        - 23.6
-        - 28.0
+        - 43.4
+        - 45.0
+        - 40.3
+        - 53.6
+        - 4
+        - 182.3
       * - startup
+        - 10.9
+        - 11.8
+        - 10.4
+        - 17.1
+        - 4
+        - 50.2
+      * - offset_modes
+        - 9.8
+        - 10.5
+        - 9.3
+        - 9.5
+        - 4
+        - 39.1
+      * - settle2
+        - 6.5
         - 6.6
-        - 7.3
-        - 6.4
-        - 9.2
-      * - settle
-        - 2.4
-        - 2.1
-        - 2.0
-        - 2.2
-      * - model, CPU time
-        - 6.7
-        - 7.1
+        - 6.0
         - 6.8
-        - 6.6
-      * - offset, 30 samples at tt
-        - 50.6 in all, 2.2 at most
+        - 4
+        - 25.9
+      * - model (wall)
+        - 7.2
+        - 7.5
+        - 7.0
+        - 5.0
+        - 4
+        - 26.7
+      * - settle
+        - 4.1
+        - 4.0
+        - 3.6
+        - 3.8
+        - 4
+        - 15.5
+      * - stab1
+        - 0.2
+        - 0.4
+        - 0.2
+        - 0.2
+        - 4
+        - 1.0
+      * - stab2
+        - 0.9
+        - 1.3
+        - 0.7
+        - 0.3
+        - 4
+        - 3.2
+      * - dac_caps
+        - 0.2
+        - 0.0
+        - 0.4
+        - 0.0
+        - 4
+        - 0.6
+      * - offset, tt
+        - 1.8 a sample at most
         -
         -
         -
-      * - stab1, stab2, dac_caps
-        - under 0.2 each
+        - 30
+        - 42.4
+      * - encoder_flow
+        - 3.8
         -
         -
         -
+        - 1
+        - 3.8
+      * - encoder_tb
+        - 0.5
+        -
+        -
+        -
+        - 1
+        - 0.5
+      * - encoder_reset
+        - 0.0
+        -
+        -
+        -
+        - 1
+        - 0.0
+      * - fault dac2_unit_width
+        - 3.6
+        -
+        -
+        -
+        - 1
+        - 3.6
+      * - fault encoder_dither_stage
+        - 0.3
+        -
+        -
+        -
+        - 1
+        - 0.3
+      * - fault ota_tail_width
+        - 2.7
+        - 2.6
+        - 2.7
+        - 2.8
+        - 4
+        - 10.8
+      * - every run above
+        -
+        -
+        -
+        -
+        -
+        - 406.0
 
-   The whole run took 50.4 minutes. The models configuration took 30.3
-   minutes for its rows and 18.3 for its three faults, most of it the
-   model fault, which reruns the model bench at the four corners.
-   ``signoff run signoff/dac_array.toml`` took under a minute, with DRC,
-   LVS, extraction, the four ``dac_caps`` runs and the layout fault.
+   The runs above add up to 406 CPU-minutes, against 8 x 62.5 = 500 core
+   minutes of the whole run. CI took 62.5 minutes: about 2 for the build
+   and the tests, under a minute for the drawn array's configuration, 53.8
+   for the rows of the models configuration and 5.7 for its faults, which
+   start only after the last row. The loop run at ff_cold starts first and
+   ends last, 53.6 minutes later, so it sets the end of the rows, and the
+   60 minutes that CI is allowed are missed by 2.5 minutes. The
+   ``.ci/run`` of commit 879df96, before the three-mode offset deck was
+   shortened and the model bench's decks ran in parallel, took 61.4
+   minutes and 403 CPU-minutes. Running the model's decks three at a time
+   shortened the DAC2 fault from 6.8 to 3.7 minutes, while the OTA fault's
+   four settle runs, 5.6 minutes, now set the faults' time. It also loaded
+   the cores while the loop runs were still going, and the loop at ff_cold
+   took 53.6 minutes against 49.4. The model bench took 8.0 to 11.9
+   CPU-minutes a corner in that run, past the 10 allowed at ss_cold and
+   ss_hot. Every run's wall time stays under half its limit, the loop at
+   ff_cold by 1.2 minutes of its 55. What remains is the loop itself: its
+   three steps as three parallel runs of 160 cycles would end the loop rows
+   near 20 minutes, and fewer settling cycles a step would cut its 448
+   cycles.

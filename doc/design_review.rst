@@ -14,9 +14,11 @@ Findings
 --------
 
 R1 to R6 were found before any circuit was drawn. R7 to R13 were found in
-the runs of the first cut and in the plan's later sections, and R14 to R26
+the runs of the first cut and in the plan's later sections, R14 to R26
 in a review of the whole landed design and of the plan's output-word and
-drawn-OTA sections. Their results come from the runs that the cells name.
+drawn-OTA sections, and R27 to R35 in a review of the multiplexer's landing
+and of the plan's charge-transfer section. Their results come from the runs
+that the cells name.
 
 .. list-table::
    :header-rows: 1
@@ -288,15 +290,106 @@ drawn-OTA sections. Their results come from the runs that the cells name.
        project, at most 1% at every corner.
    * - R26
      - The transistor loop at tt reads a third harmonic near -82 dBc for a
-       -2 dBFS sine, where the model has no term that bends.
+       -2 dBFS sine, where the model has no term that bends. With bypass
+       off and nothing else changed the same run read H2 -85.7 and H3
+       -86.3 dBc, so at reltol 1e-3 the loop does not resolve harmonics
+       near -85 dBc. At reltol 1e-4 the first integrator also shows a
+       memory of 0.30 mV a code of the previous code at tt, which 1e-3
+       misses.
      - Misleads, may miss the SNDR row
      - ``make sine`` measured it again: H3 -81.8 dBc, H2 -97.8 dBc at tt
        for a 2 kHz sine. The model's gain-against-swing term of both OTAs
        gives H3 of -105 dBc at tt and -100 dBc at ss_hot, so OTA1's gain
-       does not explain it. The run at reltol = 1e-5 would take about 12
-       hours, and a 120-cycle pair could not separate the two causes.
-     - Open, in ``signoff/pending`` as ``sine-distortion``. The design
-       notes give the runs.
+       does not explain it. Charge transfer at a converged tolerance, its
+       terms in the model, a replay of the model's sequence into the
+       transistor first integrator and a sine run at reltol 1e-4 follow in
+       the charge-transfer work after the output words.
+     - Open, in ``signoff/pending`` as ``sine-distortion``. Not run here.
+   * - R27
+     - The start-up row read 61.9 us at tt and 59.9 us at ss_cold in a
+       clean clone's CI of the multiplexer's landing, and at ff_cold a
+       common mode was still outside the 20 mV window when the run ended.
+       The second integrator's sense capacitors were 125 fF against about
+       1.4 pF of sink gate on its cmfb node.
+     - Breaks a met row
+     - Sense capacitors of about 250 fF (sc = 11 um) and refresh capacitors
+       of about 500 fF (sr = 15.66 um) in the second integrator. The
+       refresh capacitors load the outputs only in P2, while that
+       integrator holds, so its P1 crossover keeps most of its speed.
+     - The ``startup`` row at every corner, which now also prints each
+       integrator's steady common-mode error and ripple late in each phase:
+       13.6, 17.9, 13.1 and 13.1 us at tt, ss_cold, ss_hot and ff_cold in
+       the ``.ci/run`` of commit 96c6baa. The design notes give the
+       common-mode figures beside the 20 mV window.
+   * - R28
+     - A clean clone's CI took 132.6 minutes on a slower machine, and CI is
+       stopped at 120.
+     - Breaks landing
+     - The offset deck starts near its steady common modes and reads its
+       12 cycles after 4 instead of 26, which cuts its Newton iterations to
+       44% with every sample within 0.003 mV of the long deck. The model
+       fault fails the project's row ``model_sndr_typical`` at tt alone, so
+       it reruns one model bench instead of four. The settle deck starts
+       from the same common modes and steps after 20 periods instead of 30,
+       and ``offset_modes`` reads its modes after 6 cycles instead of 16.
+       The model bench finds the flash thresholds by a coarse ramp and one
+       window a comparator, keeps KLU for its stability and settling decks,
+       and runs its decks three at a time.
+     - The run-time table in the design notes and the times that
+       ``.ci/run`` prints. CI took 62.5 minutes and 422 CPU-minutes in the
+       ``.ci/run`` of commit 96c6baa, and 61.4 minutes in that of commit
+       879df96, so the 60 minutes allowed are still missed, by the loop run
+       at ff_cold (53.6 minutes) and the load beside it. The rows took
+       53.8 minutes and the faults 5.7.
+   * - R29
+     - The datasheet said that the transistor loop at tt converts +0.5 V at
+       once after +1.2 V for 64 cycles, and no record gave that run.
+     - Misleads
+     - ``make overload`` was run again on the circuit of this landing and
+       its figures are in the design notes with the commit.
+     - The design notes' overload entry: on commit 14cca93 at tt the first
+       sinc² mean after the return read 507.33 mV for +0.5 V, so the loop
+       converted again at once, with 13 codes at +4 after the return.
+   * - R30
+     - The input switches open 0.76 ns before P1 at ff_cold, between 50%
+       crossings.
+     - Watch
+     - The charge-transfer deck at ff_cold shows whether the transfer bends
+       there.
+     - Covered in the charge-transfer work that follows the output words.
+       Not run here.
+   * - R31
+     - Transfer decks and settle2 inside the model bench, rerun by its fault
+       at four corners, would take CI past its limit.
+     - Breaks landing
+     - The model fault now fails a row at tt alone. The transfer decks,
+       short and inside the model bench, and the second integrator's
+       settling read from its deck at the flash's latch follow in the
+       charge-transfer work.
+     - In part: the fault's single model run in the run-time table. The
+       rest is open with ``model-settling2`` in ``signoff/pending``.
+   * - R32
+     - The regression's start-up figures were quoted at the wrong corners,
+       and the old common-mode feedback, which restored ff_cold, left the
+       second integrator 1130 ppm short at ss_hot.
+     - Misleads
+     - Every start-up and settling figure is quoted from one run at its own
+       corner, and the resized feedback meets both rows from one commit.
+     - ``startup`` and ``settle2`` at every corner in the ``.ci/run`` of
+       commit 96c6baa: start-up 13.6, 17.9, 13.1 and 13.1 us and
+       ``settle2`` 159, 140, 108 and 180 ppm at tt, ss_cold, ss_hot and
+       ff_cold.
+   * - R33, R34, R35
+     - The memory probe cannot separate the previous code from the previous
+       input or its read instant, the transfer fit lacks the leak's growth
+       with output swing, and a transistor sine run cannot resolve the
+       harmonics it is meant to check.
+     - Misleads
+     - The transfer decks with uncorrelated sequences, a fit with the leak
+       as a function of output, the replay of the model's sequence into the
+       transistor first integrator, and bounds from the sine post.
+     - Covered in the charge-transfer work that follows the output words.
+       Not run here. ``sine-distortion`` stays in ``signoff/pending``.
 
 Smaller findings
 ----------------

@@ -15,31 +15,37 @@ The two integrators are delaying and fully differential, with PMOS-input folded-
 
 ## Results
 
-The settling and phase-margin rows come from the `.ci/run` of commit de74a24, which holds the input multiplexer, the resized second integrator and the stability benches on the integrators' own networks. That run did not finish: its loop runs passed their 45-minute limit, which is now 90 minutes (see the design notes). In that run the start-up row regressed to 59.9 us at ff_cold and 61.9 us at ss_hot, past its 50 us, and it stands open in `signoff/pending`. Every other figure below comes from the `.ci/run` of commit c692f72, on the circuit before those changes, in a clean clone with an empty HOME, which took 50.4 minutes on eight cores, and in which both configurations ended SIGNOFF PASS. Transistor rows simulate the schematic (transistors with estimated wire loads, encoder in Verilator through d_cosim) with the DAC unit array drawn and its capacitance extracted. Model rows come from the real-number model, whose parameters the `model` bench takes from decks of the same netlists at the same corner. Logic rows come from Icarus and from the OpenROAD flow. The datasheet, `doc/datasheet.rst`, gives the same table with the pins, the operating conditions and the plots.
+Every figure below comes from the `.ci/run` of commit 96c6baa in a clean clone with an empty HOME, which took 62.5 minutes and 422 CPU-minutes on eight cores. `signoff run signoff/dac_array.toml` ended SIGNOFF PASS. `signoff run signoff/mira_gauge.toml` ended SIGNOFF OPEN, and the only rows that failed are the six of the decimation filter, which is not built yet. `signoff/pending` also keeps two items of the project's own open: the transistor loop's distortion, which the loop bench's tolerance cannot resolve, and the model's second-integrator settling error, which still comes from the `stab2` crossover. Transistor rows simulate the schematic (transistors with estimated wire loads, encoder in Verilator through d_cosim) with the DAC unit array drawn and its capacitance extracted. Model rows come from the real-number model, whose parameters the `model` bench takes from decks of the same netlists at the same corner. Logic rows come from Icarus and from the OpenROAD flow. The datasheet, `doc/datasheet.rst`, gives the same table with the pins, the operating conditions and the plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| mean of 128 codes, -0.5 V step (mV) | -510 to -490 | -500.00 | -500.06 | -500.12 | -500.42 |
-| mean of 128 codes, 0 V step (mV) | -10 to 10 | 0.00 | 0.00 | 0.06 | -0.06 |
-| mean of 128 codes, +0.5 V step (mV) | 490 to 510 | 500.30 | 500.06 | 500.12 | 500.66 |
-| count(SEL) against count(T) a cycle earlier, largest difference | 0 (run fails otherwise) | 0 | 0 | 0 | 0 |
-| supply power (uW), references excluded | at most 600, tt only | 432.6 | 375.6 | 390.5 | 471.5 |
-| first-integrator settling to 0.05% from P2 (ns) | at most 200 | 128.6 | 133.9 | 159.6 | 100.3 |
-| first-integrator offset, \|mean\| + 3 sigma of 30 samples (mV) | at most 5, tt only | 3.19 (mean -0.13, sigma 1.02) | | | |
-| OTA1 differential phase margin, integrating / holding (deg) | at least 60 | 86.7 / 69.3 | 89.3 / 65.6 | 90.5 / 69.6 | 83.4 / 66.8 |
-| OTA1 common-mode phase margin, integrating / holding (deg) | at least 45 | 90.4 / 75.9 | 98.0 / 85.5 | 91.5 / 76.0 | 90.0 / 76.6 |
-| OTA2 differential phase margin, integrating / holding (deg) | at least 60 | 89.4 / 79.8 | 92.0 / 81.0 | 92.0 / 81.8 | 87.3 / 78.0 |
-| OTA2 common-mode phase margin, integrating / holding (deg) | at least 45 | 84.4 / 77.5 | 86.3 / 83.3 | 84.8 / 77.7 | 84.2 / 77.7 |
-| start-up, supply ramp end to both common modes within 20 mV (us) | at most 50 | 13.6 | 20.9 | 13.6 | 13.1 |
-| largest DAC unit deviation from the array mean, extracted (%) | at most 0.3 | 0.020 | 0.018 | 0.018 | 0.023 |
-| model: SNDR at -2 dBFS, 1031.25 Hz, 8 kHz band (dB) | at least 80 | 88.83 | 90.39 | 88.30 | 89.73 |
-| model: SFDR, worst of 20 seeds of 1% (3 sigma) element mismatch (dB) | at least 85 | 103.19 | 104.93 | 103.17 | 103.65 |
-| model: SFDR with a thermometer encoder, same seeds (dB) | stretch, gates nothing | 58.06 | 58.12 | 58.06 | 58.16 |
-| model: step means -0.5 / 0 / +0.5 V (mV), against the transistors | within 5 of the tt rows | -499.94 / 0.00 / 499.94 (0.36 apart at most) | | | |
-| logic: encoder against the model encoder, differing cycles | 0, over at least 100,000 | 0 of 103,001 | | | |
-| logic: unknown output bits after reset, Icarus | 0 | 0 | | | |
-| logic: setup / hold slack of the routed encoder, slow and fast corners, 5% derate (ns) | at least 0 | 2.43 / 0.19 | | | |
-| logic: route violations | 0 | 0 | | | |
+| Mean of 128 codes, -0.5 V step (mV) | -510 to -490 | -500.06 | -500.18 | -500.06 | -500.24 |
+| Mean of 128 codes, 0 V step (mV) | -10 to 10 | 0.00 | 0.00 | 0.00 | 0.00 |
+| Mean of 128 codes, +0.5 V step (mV) | 490 to 510 | 500.18 | 500.12 | 499.94 | 500.36 |
+| count(SEL) against count(T) a cycle earlier, largest difference | 0 | 0 | 0 | 0 | 0 |
+| Supply power, references excluded (uW) | at most 600, tt | 432.9 | 376.0 | 390.6 | 472.0 |
+| First-integrator settling to 0.05% after a full-scale step (ns) | at most 200 | 128.6 | 133.9 | 159.5 | 100.0 |
+| Lowest top-plate / summing-node voltage of the first integrator in that step (mV) | printed | -102.9 / -68.2 | -95.2 / -56.0 | -88.3 / -40.8 | -116.6 / -92.4 |
+| First-integrator offset before trim, |mean| + 3 sigma of 30 samples (mV) | at most 5, tt | 3.34 (mean 0.00, sigma 1.11) |  |  |  |
+| OTA1 phase margin, differential / common mode, worse phase (deg) | 60 / 45 | 69.3 / 75.8 | 65.6 / 85.4 | 69.6 / 75.9 | 66.8 / 76.5 |
+| OTA2 phase margin, differential / common mode, worse phase (deg) | 60 / 45 | 89.5 / 71.4 | 91.4 / 73.5 | 91.4 / 71.1 | 87.9 / 71.8 |
+| Second-integrator settling error at the flash's latch after a 1 V step (ppm) | at most 1000, the project's own | 159 | 140 | 108 | 180 |
+| Offset in zero / swap mode against normal mode (uV) | within 20, the project's own | -0.01 / -0.43 | 0.20 / -0.60 | 0.02 / 0.19 | 0.03 / -0.55 |
+| VREFP / VREFN current, largest deviation of the three step averages (%) | at most 1, the project's own | 0.05 / 0.06 | 0.03 / 0.03 | 0.05 / 0.09 | 0.05 / 0.02 |
+| Start-up to both common modes within 20 mV (us) | at most 50 | 13.6 | 17.9 | 13.1 | 13.1 |
+| Largest DAC unit deviation from the array mean (%) | at most 0.3 | 0.020 | 0.018 | 0.018 | 0.023 |
+| SNDR, -2 dBFS at 1031.25 Hz, 8 kHz band (dB) | at least 80 | 88.85 | 90.60 | 88.19 | 89.71 |
+| SFDR, worst of 20 seeds of 1% (3 sigma) element mismatch (dB) | at least 85 | 103.15 | 103.88 | 98.72 | 103.69 |
+| SFDR with a thermometer encoder, same seeds (dB) | stretch, at least 85 | 58.09 | 58.12 | 58.11 | 58.20 |
+| Largest stable sine, integrators within 20 dB of their OTA's mid-range gain (dBFS) | at least -1.0, the project's own | -0.2 | -0.2 | -0.4 | -0.2 |
+| Recovery after +1.2 V for 64 cycles, to a sinc² mean within 10 mV of +0.5 V (cycles) | at most 64, the project's own | 0 | 0 | 0 | 0 |
+| Step means, -0.5 / 0 / +0.5 V (mV) | agree with the transistors within 5 | -499.94 / 0.06 / 499.88 |  |  |  |
+| Encoder against the model encoder, differing cycles of 103,001 | 0, at least 100,000 cycles | 0 |  |  |  |
+| Unknown output bits after reset | 0 | 0 |  |  |  |
+| Setup / hold slack, routed, 5% derate (ns) | at least 0 | 2.43 / 0.19 |  |  |  |
+| Route violations | 0 | 0 |  |  |  |
+
+The stability rows judge each integrator's own network as its parent file builds it (`integrator1_network` loaded by `integrator2_network`, and `integrator2_network`), with the loop broken between the network and the OTA. The start-up row is met again at every corner, after the second integrator's common-mode feedback was resized (sense capacitors of about 250 fF, refresh capacitors of about 500 fF). The design notes give each integrator's steady common-mode error and ripple beside the 20 mV window.
 
 The array is drawn by `layout/dac_array.py` with klayout.db: 32 active units of 11.03 um in a 4 x 8 core inside a ring of dummies, each element's P and N units point-symmetric about the centre. It is DRC clean in KLayout's and Magic's rules and matches its schematic in LVS. Its planted fault, one unit drawn 11.30 um wide, is caught by LVS.
 
@@ -47,41 +53,48 @@ The array is drawn by `layout/dac_array.py` with klayout.db: 32 active units of 
 
 The picture is drawn from the GDS by `make plot` (`layout/plot_dac_array.py`).
 
-The model under `model/` is SystemVerilog compiled with Verilator, one module a block: the integrators with the pole error of their OTA's loop gain and the first integrator's settling error, the DACs as sums of element capacitances, the flash as the measured thresholds, the model's own encoder (written apart from `rtl/`, with a thermometer mode) and the input with its noise. The `model` bench runs `stab1`, `stab2`, `settle`, `flash_thresholds`, `dac_caps`, `ota_noise`, `ktc_noise` and a deck of the integrators' capacitors at the corner with the sparse solver, then the model. Noise is an estimate from .noise runs, because ngspice has no periodic noise analysis, and the bench fails if its .noise run of the Cs1 network misses 2kT/Cs1 by more than 5%. The model bench took 6.6 to 7.1 minutes of CPU time a corner in CI.
+The model under `model/` is SystemVerilog compiled with Verilator, one module a block: the integrators with the pole error of their OTA's loop gain and the first integrator's settling error, the DACs as sums of element capacitances, the flash as the measured thresholds, the model's own encoder (written apart from `rtl/`, with a thermometer mode) and the input with its noise. The `model` bench runs `stab1`, `stab2`, `settle`, `flash_thresholds`, `dac_caps`, `ota_noise`, `ktc_noise`, `ota_swing` and a deck of the integrators' capacitors at the corner, three at a time, then the model. The stability and settling decks keep the configuration's KLU solver, as on their own rows, and the others take the sparse solver, because KLU breaks .noise and slows the flash. Noise is an estimate from .noise runs, because ngspice has no periodic noise analysis, and the bench fails if its .noise run of the Cs1 network misses 2kT/Cs1 by more than 5%. The model bench took 8.0 to 11.9 minutes of CPU time a corner in CI.
 
 ![Model output spectrum](doc/model_spectrum.png)
 
 The plot shows the model's output at ss_hot, the corner with the lowest SNDR, for the mismatch seed on which the thermometer encoder does worst. `make plots` redraws it and the transistor loop's codes (`doc/loop_codes.png`) from a sign-off run's folders.
 
-The planted faults are all caught: an OTA1 tail drawn at half width misses the settling row, a DAC2 unit drawn 2.80 um wide drops the model's SNDR to 74.9 to 75.2 dB, a layer of the encoder taking the wrong dither bit gives 47,932 differing cycles, and a DAC1 unit drawn 11.30 um wide fails LVS of the array.
+The planted faults are all caught: an OTA1 tail drawn at half width misses the settling row (244 to 930 ns), a DAC2 unit drawn 2.80 um wide drops the model's SNDR at tt to 75.02 dB, which fails the project's row `model_sndr_typical` (the fault is judged at tt alone, so that it reruns one model bench), a layer of the encoder taking the wrong dither bit gives 47,932 differing cycles, and a DAC1 unit drawn 11.30 um wide fails LVS of the array.
 
 
-Design benches that gate nothing print the figures behind the review table in `doc/design_review.rst`: `tgate` (on-resistance of each switch size), `clkgen` (phase edges, non-overlap and the time from ENC_CLK to P2D), `ota_op` (OTA margins, gain and the settling case in isolation), `ota_noise` (OTA1's in-band input-referred noise, a .noise estimate), `flash` (every threshold and the decision time), `flash_thresholds` (thresholds alone from one slow ramp, also for mismatch samples) and `encoder_cosim` (the encoder through d_cosim). Run them with `make corners BENCH=NAME`. The model bench runs `ota_noise` and `flash_thresholds` as two of its decks, together with `bench/ktc_noise.sp`, the known answer of its noise analysis. The design notes record the crossed corners, the whole loop with mismatch and the flash threshold spread.
+Design benches that gate nothing print the figures behind the review table in `doc/design_review.rst`: `tgate` (on-resistance of each switch size), `clkgen` (phase edges, non-overlap and the time from ENC_CLK to P2D), `ota_op` (OTA margins, gain and the settling case in isolation), `ota_noise` (OTA1's in-band input-referred noise, a .noise estimate), `flash` (every threshold and the decision time), `flash_thresholds` (thresholds alone from a coarse ramp and a fine window a comparator, also for mismatch samples) and `encoder_cosim` (the encoder through d_cosim). Run them with `make corners BENCH=NAME`. The model bench runs `ota_noise` and `flash_thresholds` as two of its decks, together with `bench/ktc_noise.sp`, the known answer of its noise analysis. The design notes record the crossed corners, the whole loop with mismatch and the flash threshold spread.
 
 ### Simulation time
 
-ngspice's analysis time of each run in the same CI run, with up to eight runs sharing the eight cores, is given below in minutes, with the model bench's CPU time (its decks and the model runs together). Every loop run stayed inside the 30 minutes a corner that the plan allows. The sign-off of the models configuration took 30.3 minutes for its rows and 18.3 for its three faults, of which the model fault reruns the model bench at all four corners.
+ngspice's analysis time of each run in the same CI run, with up to eight runs sharing the eight cores, is given below in minutes, with the model bench's wall time (it runs its own decks, three at a time). The whole-loop run at ff_cold is the longest, and sets the end of the rows. The models configuration took 53.8 minutes for its rows and 5.7 for its three faults, which run after the rows. The design notes add each fault's reruns and sum every run against the eight cores.
 
 | bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| loop (448 cycles) | 24.6 | 23.7 | 23.6 | 28.0 |
-| startup | 6.6 | 7.3 | 6.4 | 9.2 |
-| settle | 2.4 | 2.1 | 2.0 | 2.2 |
-| model, CPU time | 6.7 | 7.1 | 6.8 | 6.6 |
-| offset, 30 samples at tt | 50.6 in all | | | |
-| stab1, stab2, dac_caps | under 0.2 each | | | |
+| loop | 43.4 | 45.0 | 40.3 | 53.6 |
+| startup | 10.9 | 11.8 | 10.4 | 17.1 |
+| offset_modes | 9.8 | 10.5 | 9.3 | 9.5 |
+| settle2 | 6.5 | 6.6 | 6.0 | 6.8 |
+| model | 7.2 | 7.5 | 7.0 | 5.0 |
+| settle | 4.1 | 4.0 | 3.6 | 3.8 |
+| stab1 | 0.2 | 0.4 | 0.2 | 0.2 |
+| stab2 | 0.9 | 1.3 | 0.7 | 0.3 |
+| dac_caps | 0.2 | 0.0 | 0.4 | 0.0 |
+| offset, 30 samples at tt | 42.4 in all, 1.8 at most |  |  |  |
+| encoder_flow | 3.8 |  |  |  |
+| encoder_tb | 0.5 |  |  |  |
+| encoder_reset | 0.0 |  |  |  |
 
 ## Running it
 
 You need the sky130A PDK under `PDK_ROOT`, ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `FLOW_HOME`, Magic, Netgen, KLayout, Python 3 with pip, and the project's sign-off command `signoff`. The make targets install the Python packages of `requirements.txt` (numpy, scipy, pytest, klayout and matplotlib) themselves. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Run the whole modulator at the typical corner from a fresh clone (about 25 minutes of CPU time on one core):
+Run the whole modulator at the typical corner from a fresh clone (43.4 minutes of analysis time in CI, with seven other runs beside it):
 
 ```
 make loop
 ```
 
-The loop is stable for sines up to -1 dBFS (0.89 V peak), which the datasheet states as its usable input range; the model converts up to -0.2 to -0.3 dBFS, depending on the corner. After +1.2 V for 64 cycles it converts again at once.
+The loop is stable for sines up to -1 dBFS (0.89 V peak), which the datasheet states as its usable input range; the model converts up to -0.2 to -0.4 dBFS, depending on the corner. After +1.2 V for 64 cycles it converts again at once.
 
 Run the tests (the encoder's 10,000-cycle Icarus test, its self-checking bench against the model encoder, its reset test, and the pytest suite of the scripts and the model bench):
 
