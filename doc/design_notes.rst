@@ -1080,8 +1080,7 @@ Loop bench at ff_cold past 30 minutes in CI
    load of the machine differs between the two runs, so the margin at
    ff_cold is small. Runs: ``.ci/run`` of commits 04c578c and c692f72.
 
-Loop bench past its 45 minutes after the multiplexer and the second
-integrator's resizing
+Loop bench past its 45 minutes after the multiplexer and the resizing
    Symptom: in the ``.ci/run`` of commit de74a24 every loop run had used
    33 to 34 minutes of CPU time when its 45 minutes of wall time ran out,
    with eight offset samples beside the four loop runs on eight cores. The
