@@ -55,12 +55,8 @@ loop-mismatch: all
 		--seed $(LOOP_MISMATCH_SEED) -j 2 --out build/loop-mismatch
 
 # Run the loop and the model at tt with the last step between levels, outside CI
-# The deck is bench/loop.sp with the +0.5 V step moved to +0.31 V.
 BETWEEN_OUT := build/between
 between: all
-	mkdir -p $(BETWEEN_OUT)
-	sed -e '/^Vip /s/ 1.05)/ 0.955)/' -e '/^Vin /s/ 0.55)/ 0.645)/' bench/loop.sp > $(BETWEEN_OUT)/loop.sp
-	grep -q '0.955)' $(BETWEEN_OUT)/loop.sp && grep -q '0.645)' $(BETWEEN_OUT)/loop.sp
 	signoff sim design/between.toml loop_between model_between --corner tt -j 2 --out $(BETWEEN_OUT)/sim
 
 # Run the loop at tt with a -2 dBFS, 2 kHz sine, at the bench's options and
@@ -124,7 +120,7 @@ plots: python
 		$(PLOT_RUN)/model/$(PLOT_CORNER)/worst_tree.codes \
 		$(PLOT_RUN)/model/$(PLOT_CORNER)/worst_thermometer.codes \
 		--title "Model output, $(PLOT_CORNER), 1% element mismatch"
-	$(PYTHON) scripts/plot_loop_codes.py doc/loop_codes.png $(PLOT_RUN)/loop/tt/loop_samples.txt \
+	$(PYTHON) scripts/plot_loop_codes.py doc/loop_codes.png $(PLOT_RUN)/loop/tt \
 		--title "Transistor loop output codes, tt"
 
 # Run the encoder through the OpenROAD flow into build/flow

@@ -1,6 +1,6 @@
 first integrator input-referred offset
 * Input shorted to VCM and DAC1 at code 0: the output drift per cycle over
-* 12 cycles, divided by c1 = 1/4, is the input-referred offset. The deck
+* 8 cycles, divided by c1 = 1/4, is the input-referred offset. The deck
 * starts near the steady common modes and gives them 4 cycles to settle.
 .include spice/integrator1.sp
 .include spice/integrator2.sp
@@ -44,20 +44,20 @@ XI2 int1p int1n int2p int2n hi hi hi hi lo lo lo lo vcmi vcm vrefp vrefn
 
 .save v(int1p) v(int1n) v(p2) v(vdd)
 .control
-tran 5n 8.45u
+tran 5n 6.496875u
 let vd = v(int1p) - v(int1n)
 meas tran vsup find v(vdd) at=1u
 let half = vsup/2
 
-* read the output at the end of P2 of cycles 4 and 16
+* read the output at the end of P2 of cycles 4 and 12
 meas tran ta when v(p2)=half fall=1 td=2.3u
-meas tran tb when v(p2)=half fall=1 td=8.15u
+meas tran tb when v(p2)=half fall=1 td=6.196875u
 let ta3 = ta - 3n
 let tb3 = tb - 3n
 meas tran va find vd at=$&ta3
 meas tran vb find vd at=$&tb3
-let offset = 1e3*(vb - va)/12/0.25
-let drift = 1e6*(vb - va)/12
+let offset = 1e3*(vb - va)/8/0.25
+let drift = 1e6*(vb - va)/8
 echo "drift_uv_per_cycle = $&drift"
 echo "offset_mv = $&offset"
 

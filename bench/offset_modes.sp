@@ -17,80 +17,58 @@ Rib vdd ibias 100meg
 Vck clks 0 pulse(0 {vdd} 10n 2n 2n {period/2-2n} {period})
 Rck clks clk 100
 
-* input at VCM to cycle 21, then -0.5 V in normal and +0.5 V in swap cycles
+* input at VCM to cycle 13, then -0.5 V in normal and +0.5 V in swap cycles
 * Each change comes in the middle of P2, a quarter period before its cycle.
-Vip vips 0 pwl(0 {vcm} {10n+21.75*period} {vcm} {10n+21.75*period+2n} {vcm-0.25}
-+ {10n+22.75*period} {vcm-0.25} {10n+22.75*period+2n} {vcm+0.25} {10n+23.75*period} {vcm+0.25}
-+ {10n+23.75*period+2n} {vcm-0.25} {10n+24.75*period} {vcm-0.25}
-+ {10n+24.75*period+2n} {vcm+0.25} {10n+25.75*period} {vcm+0.25}
-+ {10n+25.75*period+2n} {vcm-0.25} {10n+26.75*period} {vcm-0.25}
-+ {10n+26.75*period+2n} {vcm+0.25} {10n+27.75*period} {vcm+0.25}
-+ {10n+27.75*period+2n} {vcm-0.25} {10n+28.75*period} {vcm-0.25}
-+ {10n+28.75*period+2n} {vcm+0.25} {10n+29.75*period} {vcm+0.25}
-+ {10n+29.75*period+2n} {vcm-0.25} {10n+30.75*period} {vcm-0.25}
-+ {10n+30.75*period+2n} {vcm+0.25} {10n+31.75*period} {vcm+0.25}
-+ {10n+31.75*period+2n} {vcm-0.25} {10n+32.75*period} {vcm-0.25}
-+ {10n+32.75*period+2n} {vcm+0.25} {10n+33.75*period} {vcm+0.25}
-+ {10n+33.75*period+2n} {vcm-0.25} {10n+34.75*period} {vcm-0.25}
-+ {10n+34.75*period+2n} {vcm+0.25} {10n+35.75*period} {vcm+0.25}
-+ {10n+35.75*period+2n} {vcm-0.25} {10n+36.75*period} {vcm-0.25}
-+ {10n+36.75*period+2n} {vcm+0.25} {10n+37.75*period} {vcm+0.25}
-+ {10n+37.75*period+2n} {vcm-0.25})
-Vin vins 0 pwl(0 {vcm} {10n+21.75*period} {vcm} {10n+21.75*period+2n} {vcm+0.25}
-+ {10n+22.75*period} {vcm+0.25} {10n+22.75*period+2n} {vcm-0.25} {10n+23.75*period} {vcm-0.25}
-+ {10n+23.75*period+2n} {vcm+0.25} {10n+24.75*period} {vcm+0.25}
-+ {10n+24.75*period+2n} {vcm-0.25} {10n+25.75*period} {vcm-0.25}
-+ {10n+25.75*period+2n} {vcm+0.25} {10n+26.75*period} {vcm+0.25}
-+ {10n+26.75*period+2n} {vcm-0.25} {10n+27.75*period} {vcm-0.25}
-+ {10n+27.75*period+2n} {vcm+0.25} {10n+28.75*period} {vcm+0.25}
-+ {10n+28.75*period+2n} {vcm-0.25} {10n+29.75*period} {vcm-0.25}
-+ {10n+29.75*period+2n} {vcm+0.25} {10n+30.75*period} {vcm+0.25}
-+ {10n+30.75*period+2n} {vcm-0.25} {10n+31.75*period} {vcm-0.25}
-+ {10n+31.75*period+2n} {vcm+0.25} {10n+32.75*period} {vcm+0.25}
-+ {10n+32.75*period+2n} {vcm-0.25} {10n+33.75*period} {vcm-0.25}
-+ {10n+33.75*period+2n} {vcm+0.25} {10n+34.75*period} {vcm+0.25}
-+ {10n+34.75*period+2n} {vcm-0.25} {10n+35.75*period} {vcm-0.25}
-+ {10n+35.75*period+2n} {vcm+0.25} {10n+36.75*period} {vcm+0.25}
-+ {10n+36.75*period+2n} {vcm-0.25} {10n+37.75*period} {vcm-0.25}
-+ {10n+37.75*period+2n} {vcm+0.25})
+Vip vips 0 pwl(0 {vcm} {10n+13.75*period} {vcm} {10n+13.75*period+2n} {vcm-0.25} {10n+14.75*period} {vcm-0.25}
++ {10n+14.75*period+2n} {vcm+0.25} {10n+15.75*period} {vcm+0.25}
++ {10n+15.75*period+2n} {vcm-0.25} {10n+16.75*period} {vcm-0.25}
++ {10n+16.75*period+2n} {vcm+0.25} {10n+17.75*period} {vcm+0.25}
++ {10n+17.75*period+2n} {vcm-0.25} {10n+18.75*period} {vcm-0.25}
++ {10n+18.75*period+2n} {vcm+0.25} {10n+19.75*period} {vcm+0.25}
++ {10n+19.75*period+2n} {vcm-0.25} {10n+20.75*period} {vcm-0.25}
++ {10n+20.75*period+2n} {vcm+0.25} {10n+21.75*period} {vcm+0.25}
++ {10n+21.75*period+2n} {vcm-0.25})
+Vin vins 0 pwl(0 {vcm} {10n+13.75*period} {vcm} {10n+13.75*period+2n} {vcm+0.25} {10n+14.75*period} {vcm+0.25}
++ {10n+14.75*period+2n} {vcm-0.25} {10n+15.75*period} {vcm-0.25}
++ {10n+15.75*period+2n} {vcm+0.25} {10n+16.75*period} {vcm+0.25}
++ {10n+16.75*period+2n} {vcm-0.25} {10n+17.75*period} {vcm-0.25}
++ {10n+17.75*period+2n} {vcm+0.25} {10n+18.75*period} {vcm+0.25}
++ {10n+18.75*period+2n} {vcm-0.25} {10n+19.75*period} {vcm-0.25}
++ {10n+19.75*period+2n} {vcm+0.25} {10n+20.75*period} {vcm+0.25}
++ {10n+20.75*period+2n} {vcm-0.25} {10n+21.75*period} {vcm-0.25}
++ {10n+21.75*period+2n} {vcm+0.25})
 Rip vips vinp 100
 Rin vins vinn 100
 
-* zero in the even cycles 6 to 20, swap in the odd cycles 23 to 37
+* zero in the even cycles 6 to 12, swap in the odd cycles 15 to 21
 * Each mode change ends 1 ns before CLK falls, before P1 opens the top plates
 * and earlier than ENC_CLK, so every cycle shows whether the gating holds the
 * mode until the previous sample is taken.
 Vzr zrs 0 pwl(0 0 {10n+5.5*period-3n} 0 {10n+5.5*period-1n} {vdd} {10n+6.5*period-3n} {vdd}
-+ {10n+6.5*period-1n} 0 {10n+7.5*period-3n} 0 {10n+7.5*period-1n} {vdd}
-+ {10n+8.5*period-3n} {vdd} {10n+8.5*period-1n} 0 {10n+9.5*period-3n} 0
-+ {10n+9.5*period-1n} {vdd} {10n+10.5*period-3n} {vdd} {10n+10.5*period-1n} 0
-+ {10n+11.5*period-3n} 0 {10n+11.5*period-1n} {vdd} {10n+12.5*period-3n} {vdd}
-+ {10n+12.5*period-1n} 0 {10n+13.5*period-3n} 0 {10n+13.5*period-1n} {vdd}
-+ {10n+14.5*period-3n} {vdd} {10n+14.5*period-1n} 0 {10n+15.5*period-3n} 0
-+ {10n+15.5*period-1n} {vdd} {10n+16.5*period-3n} {vdd} {10n+16.5*period-1n} 0
-+ {10n+17.5*period-3n} 0 {10n+17.5*period-1n} {vdd} {10n+18.5*period-3n} {vdd}
-+ {10n+18.5*period-1n} 0 {10n+19.5*period-3n} 0 {10n+19.5*period-1n} {vdd}
-+ {10n+20.5*period-3n} {vdd} {10n+20.5*period-1n} 0)
-Vsw sws 0 pwl(0 0 {10n+22.5*period-3n} 0 {10n+22.5*period-1n} {vdd} {10n+23.5*period-3n} {vdd}
-+ {10n+23.5*period-1n} 0 {10n+24.5*period-3n} 0 {10n+24.5*period-1n} {vdd}
-+ {10n+25.5*period-3n} {vdd} {10n+25.5*period-1n} 0 {10n+26.5*period-3n} 0
-+ {10n+26.5*period-1n} {vdd} {10n+27.5*period-3n} {vdd} {10n+27.5*period-1n} 0
-+ {10n+28.5*period-3n} 0 {10n+28.5*period-1n} {vdd} {10n+29.5*period-3n} {vdd}
-+ {10n+29.5*period-1n} 0 {10n+30.5*period-3n} 0 {10n+30.5*period-1n} {vdd}
-+ {10n+31.5*period-3n} {vdd} {10n+31.5*period-1n} 0 {10n+32.5*period-3n} 0
-+ {10n+32.5*period-1n} {vdd} {10n+33.5*period-3n} {vdd} {10n+33.5*period-1n} 0
-+ {10n+34.5*period-3n} 0 {10n+34.5*period-1n} {vdd} {10n+35.5*period-3n} {vdd}
-+ {10n+35.5*period-1n} 0 {10n+36.5*period-3n} 0 {10n+36.5*period-1n} {vdd}
-+ {10n+37.5*period-3n} {vdd} {10n+37.5*period-1n} 0)
++ {10n+6.5*period-1n} 0 {10n+7.5*period-3n} 0
++ {10n+7.5*period-1n} {vdd} {10n+8.5*period-3n} {vdd}
++ {10n+8.5*period-1n} 0 {10n+9.5*period-3n} 0
++ {10n+9.5*period-1n} {vdd} {10n+10.5*period-3n} {vdd}
++ {10n+10.5*period-1n} 0 {10n+11.5*period-3n} 0
++ {10n+11.5*period-1n} {vdd} {10n+12.5*period-3n} {vdd}
++ {10n+12.5*period-1n} 0)
+Vsw sws 0 pwl(0 0 {10n+14.5*period-3n} 0 {10n+14.5*period-1n} {vdd} {10n+15.5*period-3n} {vdd}
++ {10n+15.5*period-1n} 0 {10n+16.5*period-3n} 0
++ {10n+16.5*period-1n} {vdd} {10n+17.5*period-3n} {vdd}
++ {10n+17.5*period-1n} 0 {10n+18.5*period-3n} 0
++ {10n+18.5*period-1n} {vdd} {10n+19.5*period-3n} {vdd}
++ {10n+19.5*period-1n} 0 {10n+20.5*period-3n} 0
++ {10n+20.5*period-1n} {vdd} {10n+21.5*period-3n} {vdd}
++ {10n+21.5*period-1n} 0)
 Rzr zrs zero 1k
 Rsw sws swap 1k
 
-* DAC code 0 to cycle 21, then -2, changed in the middle of P1 of cycle 22
+* DAC code 0 to cycle 13, then -2, changed in the middle of P1 of cycle 14
 * The drawn array's odd elements are 0.04% smaller than its even ones, so
 * each code holds as many odd as even elements high. Otherwise a static code
 * reads up to 200 uV.
-Vsa sas 0 pwl(0 {vdd} {10n+22.25*period} {vdd} {10n+22.25*period+2n} 0)
-Vsc scs 0 pwl(0 0 {10n+22.25*period} 0 {10n+22.25*period+2n} {vdd})
+Vsa sas 0 pwl(0 {vdd} {10n+14.25*period} {vdd} {10n+14.25*period+2n} 0)
+Vsc scs 0 pwl(0 0 {10n+14.25*period} 0 {10n+14.25*period+2n} {vdd})
 Rs1 sas s1 100
 Rs2 sas s2 100
 Rs3 sas s3 100
@@ -125,7 +103,7 @@ XI2 int1p int1n int2p int2n hi hi hi hi lo lo lo lo vcmi vcm vrefp vrefn
 .save v(xi1.xn.in) v(xi1.xn.inb) v(xi1.xn.sw) v(xi1.xn.swb) v(xi1.xn.cm) v(xi1.xn.cmb)
 .control
 let period = 488.28125e-9
-tran 5n 1.90772e-05
+tran 5n 1.12647e-05
 let vd = v(int1p) - v(int1n)
 meas tran vsup find v(vdd) at=1u
 let half = vsup/2
@@ -133,12 +111,12 @@ let low = 0.2*vsup
 let high = 0.8*vsup
 
 * output step of each cycle, read at the end of its P2
-* Zero and normal mode alternate in cycles 6 to 21 with the input at VCM,
-* and swap at +0.5 V with normal at -0.5 V in cycles 23 to 38, so that a slow
+* Zero and normal mode alternate in cycles 6 to 13 with the input at VCM,
+* and swap at +0.5 V with normal at -0.5 V in cycles 15 to 22, so that a slow
 * drift of the integrator moves both modes of a pair alike.
 let td = 10e-9 + 5.7*period
 meas tran ta when v(p2)=half fall=1 td=$&td
-let td = 10e-9 + 22.7*period
+let td = 10e-9 + 14.7*period
 meas tran tb when v(p2)=half fall=1 td=$&td
 let zero_sum = 0
 let normal_sum = 0
@@ -147,7 +125,7 @@ let minus_sum = 0
 let tread = ta - 3n
 meas tran vprev find vd at=$&tread
 let k = 1
-while k le 16
+while k le 8
   let tread = ta - 3n + k*period
   meas tran vnow find vd at=$&tread
   let odd = k - 2*floor(k/2)
@@ -159,7 +137,7 @@ end
 let tread = tb - 3n
 meas tran vprev find vd at=$&tread
 let k = 1
-while k le 16
+while k le 8
   let tread = tb - 3n + k*period
   meas tran vnow find vd at=$&tread
   let odd = k - 2*floor(k/2)
@@ -170,10 +148,10 @@ while k le 16
 end
 
 * drift per cycle referred to the input, c1 = 1/4
-let normal_drift = 1e6*normal_sum/8/0.25
-let zero_drift = 1e6*zero_sum/8/0.25
-let minus_drift = 1e6*minus_sum/8/0.25
-let swap_drift = 1e6*swap_sum/8/0.25
+let normal_drift = 1e6*normal_sum/4/0.25
+let zero_drift = 1e6*zero_sum/4/0.25
+let minus_drift = 1e6*minus_sum/4/0.25
+let swap_drift = 1e6*swap_sum/4/0.25
 let zero_offset = zero_drift - normal_drift
 let swap_offset = swap_drift - minus_drift
 echo "normal_drift_uv = $&normal_drift"
@@ -183,17 +161,17 @@ echo "swap_p500_drift_uv = $&swap_drift"
 echo "zero_offset_uv = $&zero_offset"
 echo "swap_offset_uv = $&swap_offset"
 
-* top plate open before the input switch starts to open, cycles 24 and 25
+* top plate open before the input switch starts to open, cycles 16 and 17
 * A switch counts as off with its NMOS gate below 20% and its PMOS gate
 * above 80% of the supply, and as closing once either passes the other mark.
-let td = 10e-9 + 24.25*period
+let td = 10e-9 + 16.25*period
 meas tran np1a when v(p1)=low fall=1 td=$&td
 meas tran np1b when v(p1b)=high rise=1 td=$&td
 meas tran nina when v(xi1.xn.in)=high fall=1 td=$&td
 meas tran ninb when v(xi1.xn.inb)=low rise=1 td=$&td
 let lead = 1e9*(nina + (ninb - nina)*(ninb lt nina) - np1a - (np1b - np1a)*(np1b gt np1a))
 echo "sample_lead_ns = $&lead"
-let td = 10e-9 + 25.25*period
+let td = 10e-9 + 17.25*period
 meas tran sp1a when v(p1)=low fall=1 td=$&td
 meas tran sp1b when v(p1b)=high rise=1 td=$&td
 meas tran swa when v(xi1.xn.sw)=high fall=1 td=$&td
@@ -201,8 +179,8 @@ meas tran swb when v(xi1.xn.swb)=low rise=1 td=$&td
 let lead = 1e9*(swa + (swb - swa)*(swb lt swa) - sp1a - (sp1b - sp1a)*(sp1b gt sp1a))
 echo "sample_lead_ns = $&lead"
 
-* input switches and VCM switches never closed together, cycles 24 to 26
-let td = 10e-9 + 24.25*period
+* input switches and VCM switches never closed together, cycles 16 to 18
+let td = 10e-9 + 16.25*period
 meas tran nio1 when v(xi1.xn.in)=low fall=1 td=$&td
 meas tran nio2 when v(xi1.xn.inb)=high rise=1 td=$&td
 meas tran nci1 when v(xi1.xn.cm)=low rise=1 td=$&td
@@ -215,7 +193,7 @@ meas tran swi1 when v(xi1.xn.sw)=low rise=1 td=$&td
 meas tran swi2 when v(xi1.xn.swb)=high fall=1 td=$&td
 let gap = 1e9*(swi1 + (swi2 - swi1)*(swi2 lt swi1) - nco1 - (nco2 - nco1)*(nco2 gt nco1))
 echo "mux_gap_ns = $&gap"
-let td = 10e-9 + 25.25*period
+let td = 10e-9 + 17.25*period
 meas tran swo1 when v(xi1.xn.sw)=low fall=1 td=$&td
 meas tran swo2 when v(xi1.xn.swb)=high rise=1 td=$&td
 meas tran sci1 when v(xi1.xn.cm)=low rise=1 td=$&td

@@ -11,6 +11,15 @@ FIRST_EDGE_NS = 10.0
 STOP_AFTER_LAST_NS = 300.0
 VCM = 0.8
 MODES = ("normal", "swap", "zero")
+WINDOW_LEAD_NS = PERIOD_NS / 2
+
+# Start near the steady common modes, as the short decks do
+INITIAL_CONDITIONS = [
+    "* start near the steady common modes",
+    ".ic v(xm.int1p)={vcm} v(xm.int1n)={vcm} v(xm.int2p)={vcm} v(xm.int2n)={vcm}",
+    ".ic v(xm.xi1.cmfb)=0.7 v(xm.xi2.cmfb)=0.7",
+    ".ic v(xm.xi1.sump)=0.2 v(xm.xi1.sumn)=0.2 v(xm.xi2.sump)=0.2 v(xm.xi2.sumn)=0.2",
+]
 
 
 class DeckError(Exception):
@@ -94,6 +103,31 @@ def mux_sources(modes):
     return lines + ["Rzr zrs zero 1k", "Rsw sws swap 1k"]
 
 
+def window_measures(first, count):
+    # Supply power and reference currents over the codes of one window
+    start = FIRST_EDGE_NS + first * PERIOD_NS - WINDOW_LEAD_NS
+    end = start + count * PERIOD_NS
+    span = f"from={start:.2f}n to={end:.2f}n"
+    return ["* supply power and reference currents over the averaged codes",
+            f"meas tran vsup_window avg v(vdd) {span}",
+            f"meas tran isup_window avg i(Vdd) {span}",
+            f"meas tran irp_window avg i(Vrp) {span}",
+            f"meas tran irn_window avg i(Vrn) {span}",
+            "let window_power = -1e6*isup_window*vsup_window",
+            "let vrefp_window = -1e6*irp_window",
+            "let vrefn_window = -1e6*irn_window",
+            'echo "window_power_uw = $&window_power"',
+            'echo "vrefp_window_ua = $&vrefp_window"',
+            'echo "vrefn_window_ua = $&vrefn_window"']
+
+
+def insert_before(lines, pattern, new_lines, what):
+    for index, line in enumerate(lines):
+        if re.match(pattern, line, re.I):
+            return lines[:index] + new_lines + lines[index:]
+    raise DeckError(f"the deck has no {what}")
+
+
 def drop_late_windows(lines, stop_ns):
     # Drop the averages whose window passes the stop, and every line that uses them
     dropped, kept = set(), []
@@ -112,7 +146,8 @@ def drop_late_windows(lines, stop_ns):
     return kept, sorted(dropped)
 
 
-def derive(text, cycles, sine=None, levels=None, fine=False, modes=None):
+def derive(text, cycles, sine=None, levels=None, fine=False, modes=None, initial=False,
+           window=None):
     lines = text.splitlines()
     # Drop the Vin source, then put both new sources where Vip was
     if sine is not None or levels is not None:
@@ -141,6 +176,22 @@ def derive(text, cycles, sine=None, levels=None, fine=False, modes=None):
     if dropped:
         progress(f"dropped {' '.join(dropped)}, whose windows end after the run")
 
+    # Measure one window of codes
+    if window is not None:
+        first, count = window
+        if first < 1 or first + count > cycles:
+            raise DeckError(f"the window of {count} cycles from cycle {first} is not inside "
+                            f"{cycles} cycles")
+        for index, line in enumerate(lines):
+            if re.match(r"\s*tran\s", line, re.I):
+                lines = lines[:index + 1] + [""] + window_measures(first, count) + lines[index + 1:]
+                break
+
+    # Start from the steady common modes
+    if initial:
+        lines = insert_before(lines, r"\s*\.control\s*$", INITIAL_CONDITIONS + [""],
+                              ".control line")
+
     # Tighten the tolerances and drop bypass
     if fine:
         lines = replace_line(lines, r"\.option\s+bypass=1", [".option bypass=0 reltol=1e-5"],
@@ -158,6 +209,10 @@ def main(arguments=None):
     parser.add_argument("--levels", help="differential DC input by cycle, as 0:0,16:1.2,80:0.5")
     parser.add_argument("--fine", action="store_true", help="reltol = 1e-5 and bypass off")
     parser.add_argument("--mux", help="input multiplexer mode by cycle, as 0:normal,160:swap,304:zero")
+    parser.add_argument("--initial", action="store_true",
+                        help="start near the steady common modes")
+    parser.add_argument("--window", nargs=2, type=int, metavar=("FIRST", "COUNT"),
+                        help="also measure power and reference currents over these cycles")
     options = parser.parse_args(arguments)
     try:
         if (options.sine is None) == (options.levels is None):
@@ -171,7 +226,8 @@ def main(arguments=None):
         if options.sine and not (0 < options.sine[1] <= 2.4 and options.sine[0] > 0):
             raise DeckError(f"the sine {options.sine} is out of range")
         with open(options.deck) as handle:
-            text = derive(handle.read(), options.cycles, options.sine, levels, options.fine, modes)
+            text = derive(handle.read(), options.cycles, options.sine, levels, options.fine, modes,
+                          options.initial, options.window)
         with open(options.output, "w") as handle:
             handle.write(text)
     except (DeckError, OSError, ValueError) as error:

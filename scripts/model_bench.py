@@ -13,6 +13,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loop_bench  # noqa: E402
 import loop_post  # noqa: E402
 import overload_post  # noqa: E402
 import spectrum  # noqa: E402
@@ -538,18 +539,16 @@ def overload_recovery(parameters, noise, folder):
 
 
 def step_means(parameters, noise, folder, levels):
-    # The transistor loop bench's sequence: 16 cycles, then 144 a step
-    count = loop_post.CYCLES
-    signal = np.empty(count)
-    for step, volts in enumerate(levels):
-        start = 0 if step == 0 else loop_post.STARTUP_CYCLES + loop_post.STEP_CYCLES * step
-        signal[start:] = volts
-    codes, _ = run_model(folder, "steps", parameters, signal,
-                         noise_samples(noise, count, STEP_NOISE_SEED), False)
+    # The transistor loop bench's runs, one a step, each from reset
     means = []
-    for step in range(len(levels)):
-        begin = loop_post.STARTUP_CYCLES + loop_post.STEP_CYCLES * step + loop_post.SETTLE_CYCLES
-        means.append(loop_post.weighted_mean_mv(codes[begin:begin + loop_post.WINDOW]))
+    for index, sequence in enumerate(loop_bench.run_levels(levels), start=1):
+        signal = np.empty(loop_bench.CYCLES)
+        for cycle, volts in sequence:
+            signal[cycle:] = volts
+        codes, _ = run_model(folder, f"step{index}", parameters, signal,
+                             noise_samples(noise, loop_bench.CYCLES, STEP_NOISE_SEED), False)
+        first = loop_bench.FIRST
+        means.append(loop_post.weighted_mean_mv(codes[first:first + loop_post.WINDOW]))
     return means
 
 

@@ -16,66 +16,76 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from loop_post import (CYCLES, LSB_MV, SETTLE_CYCLES, STARTUP_CYCLES, STEP_CYCLES,  # noqa: E402
-                       STEPS, T_NAMES, WINDOW, PostError, counts_at, cycle_sample_times,
-                       read_samples, weighted_mean_mv)
+from loop_bench import CYCLES, FIRST, LEAD_CYCLES, run_levels  # noqa: E402
+from loop_post import LSB_MV, STEPS, WINDOW, PostError, weighted_mean_mv  # noqa: E402
 
 
 def progress(message):
     print(f"plot_loop_codes: {message}", file=sys.stderr, flush=True)
 
 
-def loop_codes(path, vdd):
-    samples = read_samples(path)
-    progress(f"read {len(samples['time'])} rows from {path}")
-
-    # Sample T after each rising edge of P1
-    threshold = vdd / 2
-    sample_times = cycle_sample_times(samples, threshold)
-    return counts_at(samples, T_NAMES, sample_times, threshold) - 4
+def read_step_codes(folder):
+    # Codes that the loop bench wrote for each step's run
+    records = []
+    for index in range(1, len(STEPS) + 1):
+        path = os.path.join(folder, f"step{index}", "codes.txt")
+        if not os.path.isfile(path):
+            raise PostError(f"no codes file {path}")
+        try:
+            codes = np.loadtxt(path, dtype=int, ndmin=1)
+        except ValueError:
+            raise PostError(f"{path}: cannot parse the codes") from None
+        if len(codes) != CYCLES:
+            raise PostError(f"{path} holds {len(codes)} codes, expected {CYCLES}")
+        if np.any(np.abs(codes) > 4):
+            raise PostError(f"{path} holds codes outside -4 to +4")
+        records.append(codes)
+    return records
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Plot the loop bench's output codes")
     parser.add_argument("output", help="PNG file to write")
-    parser.add_argument("samples", help="loop_samples.txt of the loop bench")
-    parser.add_argument("--vdd", type=float, default=1.8, help="supply of the run (V)")
+    parser.add_argument("folder", help="the loop bench's run folder, with step1 to step3")
     parser.add_argument("--title", default="Loop output codes")
     options = parser.parse_args(arguments)
 
     try:
-        codes = loop_codes(options.samples, options.vdd)
-    except (PostError, ValueError) as error:
+        records = read_step_codes(options.folder)
+    except PostError as error:
         print(f"plot_loop_codes: FAILED: {error}", file=sys.stderr)
         return 1
-    progress(f"read {len(codes)} codes")
+    progress(f"read {len(records)} runs of {CYCLES} codes")
 
-    # Draw codes and the expected level of each step
-    figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
+    # Draw each run's codes and the expected levels
+    figure, axes = plt.subplots(1, len(records), figsize=(6, 3.5), dpi=100, sharey=True)
     cycles = np.arange(CYCLES)
-    axes.step(cycles, codes, where="mid", color="tab:blue", linewidth=0.7, label="output code")
-    for step, (_, volts) in enumerate(STEPS):
-        start = STARTUP_CYCLES + STEP_CYCLES * step
-        first = start + SETTLE_CYCLES
-        level = volts * 1000 / LSB_MV
-        mean = weighted_mean_mv(codes[first:first + WINDOW])
-        progress(f"step {volts:+.1f} V: sinc2 mean {mean:.2f} mV over cycles {first} to "
-                 f"{first + WINDOW - 1}")
-        axes.hlines(level, start, start + STEP_CYCLES, colors="black", linestyles="--",
-                    linewidth=1.0, label="expected" if step == 0 else None)
-        axes.axvspan(first, first + WINDOW, color="tab:gray", alpha=0.15, linewidth=0,
+    sequences = run_levels([volts for _, volts in STEPS])
+    for step, (axis, codes, sequence, (_, volts)) in enumerate(zip(axes, records, sequences, STEPS)):
+        mean = weighted_mean_mv(codes[FIRST:FIRST + WINDOW])
+        progress(f"step {volts:+.1f} V: sinc2 mean {mean:.2f} mV over cycles {FIRST} to "
+                 f"{FIRST + WINDOW - 1}")
+        axis.step(cycles, codes, where="mid", color="tab:blue", linewidth=0.7,
+                  label="output code" if step == 0 else None)
+        for (begin, level), (end, _) in zip(sequence, sequence[1:] + [(CYCLES, None)]):
+            axis.hlines(level * 1000 / LSB_MV, begin, end, colors="black", linestyles="--",
+                        linewidth=1.0, label="expected" if step == 0 and begin == 0 else None)
+        axis.axvspan(FIRST, FIRST + WINDOW, color="tab:gray", alpha=0.15, linewidth=0,
                      label="averaged codes" if step == 0 else None)
+        if len(sequence) > 1:
+            axis.axvline(LEAD_CYCLES, color="tab:red", linewidth=0.6)
+        axis.set_xlim(0, CYCLES)
+        axis.set_title(f"{volts:+.1f} V", fontsize=9)
+        axis.set_xlabel("cycle")
+        axis.grid(True, linewidth=0.3)
 
     # Label and save
-    axes.set_xlim(0, CYCLES)
-    axes.set_ylim(-4.5, 4.5)
-    axes.set_yticks(range(-4, 5))
-    axes.set_xlabel("cycle")
-    axes.set_ylabel("code")
-    axes.set_title(f"{options.title}, steps of -0.5, 0 and +0.5 V", fontsize=10)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8, loc="upper left")
-    figure.tight_layout()
+    axes[0].set_ylim(-4.5, 4.5)
+    axes[0].set_yticks(range(-4, 5))
+    axes[0].set_ylabel("code")
+    figure.suptitle(f"{options.title}, one run a step", fontsize=10)
+    figure.legend(fontsize=7, loc="lower center", ncol=3)
+    figure.tight_layout(rect=(0, 0.07, 1, 1))
     figure.savefig(options.output)
     plt.close(figure)
     progress(f"wrote {options.output}")

@@ -114,3 +114,34 @@ def test_long_sine_run_keeps_windows(tmp_path):
     assert "tran 30.517578125n 600407.7n" in text
     assert ".option bypass=0 reltol=1e-5" in text
     assert "irp3" in text and "irn1" in text
+
+
+# One step's run
+
+def test_step_run_measures_its_window_from_the_steady_common_modes(tmp_path):
+    result, text = write(tmp_path, "--cycles", "144", "--levels", "0:-0.5,8:0", "--initial",
+                         "--window", "16", "128")
+    assert result.returncode == 0, result.stderr
+    lines = text.splitlines()
+    assert "tran 30.517578125n 70134.2n" in lines
+    assert "meas tran isup_window avg i(Vdd) from=7578.36n to=70078.36n" in lines
+    assert 'echo "vrefn_window_ua = $&vrefn_window"' in lines
+    assert lines.index("tran 30.517578125n 70134.2n") < lines.index(
+        "meas tran irp_window avg i(Vrp) from=7578.36n to=70078.36n")
+    assert lines.index(".ic v(xm.xi1.cmfb)=0.7 v(xm.xi2.cmfb)=0.7") < lines.index(".control")
+    assert "irp1" not in text
+
+
+@pytest.mark.parametrize("window", [("100", "128"), ("0", "128")])
+def test_window_outside_the_run_fails(tmp_path, window):
+    result, text = write(tmp_path, "--cycles", "144", "--levels", "0:0.5", "--window", *window)
+    assert result.returncode != 0
+    assert "is not inside 144 cycles" in result.stderr
+    assert text is None
+
+
+def test_full_run_has_no_initial_conditions(tmp_path):
+    result, text = write(tmp_path, "--cycles", "448", "--levels", "0:0.5")
+    assert result.returncode == 0, result.stderr
+    assert ".ic " not in text
+    assert "irp_window" not in text

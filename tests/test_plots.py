@@ -9,10 +9,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPTS = ROOT / "scripts"
 CASES = ROOT / "tests" / "cases" / "spectrum"
-sys.path.insert(0, str(ROOT / "tests"))
-
-from test_loop_post import step_codes, write_samples  # noqa: E402
-
 PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 
 
@@ -64,9 +60,21 @@ def test_spectrum_plot_unequal_records_fail(tmp_path):
 
 # Loop code plot
 
+def write_step_codes(folder, levels=(-2, 0, 2), count=144, garble=None):
+    """Write step1 to step3/codes.txt with each run's code held."""
+    for index, level in enumerate(levels, start=1):
+        path = folder / f"step{index}" / "codes.txt"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        lines = [str(level)] * count
+        if garble == index:
+            lines[50] = "2x"
+        path.write_text("\n".join(lines) + "\n")
+    return folder
+
+
 def test_loop_plot_written(tmp_path):
-    samples = write_samples(tmp_path, step_codes([-2, 0, 2]) + 4)
-    result = run("plot_loop_codes.py", tmp_path / "out.png", samples)
+    folder = write_step_codes(tmp_path / "loop")
+    result = run("plot_loop_codes.py", tmp_path / "out.png", folder)
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "out.png").read_bytes().startswith(PNG_SIGNATURE)
     assert "step -0.5 V: sinc2 mean -500.00 mV" in result.stderr
@@ -74,24 +82,23 @@ def test_loop_plot_written(tmp_path):
 
 
 def test_loop_plot_missing_file_fails(tmp_path):
-    result = run("plot_loop_codes.py", tmp_path / "out.png", tmp_path / "loop_samples.txt")
+    folder = write_step_codes(tmp_path / "loop")
+    (folder / "step2" / "codes.txt").unlink()
+    result = run("plot_loop_codes.py", tmp_path / "out.png", folder)
     assert result.returncode != 0
-    assert "no sample file" in result.stderr
+    assert "no codes file" in result.stderr
 
 
 def test_loop_plot_garbled_file_fails(tmp_path):
-    samples = write_samples(tmp_path, step_codes([-2, 0, 2]) + 4)
-    lines = samples.read_text().splitlines()
-    lines[500] = lines[500].replace("e", "x", 1)
-    samples.write_text("\n".join(lines) + "\n")
-    result = run("plot_loop_codes.py", tmp_path / "out.png", samples)
+    folder = write_step_codes(tmp_path / "loop", garble=3)
+    result = run("plot_loop_codes.py", tmp_path / "out.png", folder)
     assert result.returncode != 0
     assert "cannot parse" in result.stderr
     assert not (tmp_path / "out.png").exists()
 
 
 def test_loop_plot_short_run_fails(tmp_path):
-    samples = write_samples(tmp_path, step_codes([-2, 0, 2], cycles=400) + 4)
-    result = run("plot_loop_codes.py", tmp_path / "out.png", samples)
+    folder = write_step_codes(tmp_path / "loop", count=140)
+    result = run("plot_loop_codes.py", tmp_path / "out.png", folder)
     assert result.returncode != 0
-    assert "found 400 rising edges" in result.stderr
+    assert "holds 140 codes, expected 144" in result.stderr
