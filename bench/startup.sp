@@ -61,8 +61,8 @@ Aout [s8_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d] [s8 s7 s6 s5 s4 s3 s2 s1] to_leve
 set noaskquit
 * keep the default time-step control, which XSPICE devices would tighten to trtol = 1
 set xtrtol=7
-* 140 cycles: the ramp and 130 cycles after it
-tran 30.517578125n 68369.375n
+* 114 cycles: the ramp and 104 cycles after it, past the 50 us of the row
+tran 30.517578125n 55674.0625n
 linearize v(vcms) v(xm.int1p) v(xm.int1n) v(xm.int2p) v(xm.int2n)
 let cm1 = (v(xm.int1p) + v(xm.int1n))/2 - v(vcms)
 let cm2 = (v(xm.int2p) + v(xm.int2n))/2 - v(vcms)
@@ -70,7 +70,7 @@ let cm2 = (v(xm.int2p) + v(xm.int2n))/2 - v(vcms)
 * sample late in each phase and find the last sample out of the window
 let last = 0
 let k = 0
-while k < 140
+while k < 114
   let late1 = 16*k + 7
   let late2 = 16*k + 15
   if abs(cm1[late1]) > 0.02 or abs(cm2[late1]) > 0.02 or abs(cm1[late2]) > 0.02 or abs(cm2[late2]) > 0.02
@@ -78,7 +78,7 @@ while k < 140
   end
   let k = k + 1
 end
-if last > 139
+if last > 113
   echo "startup: a common mode is still out of the window at the end of the run"
   let settle = 1000
 else
@@ -88,8 +88,8 @@ else
     let settle = 0
   end
 end
-let cm1_end = 1e3*cm1[16*139 + 15]
-let cm2_end = 1e3*cm2[16*139 + 15]
+let cm1_end = 1e3*cm1[16*113 + 15]
+let cm2_end = 1e3*cm2[16*113 + 15]
 echo "cm1_end_mv = $&cm1_end"
 echo "cm2_end_mv = $&cm2_end"
 
@@ -98,7 +98,7 @@ let tail1 = vector(16)
 let tail2 = vector(16)
 let k = 0
 while k < 16
-  let index = 16*(132 + floor(k/2)) + 7 + 8*(k - 2*floor(k/2))
+  let index = 16*(106 + floor(k/2)) + 7 + 8*(k - 2*floor(k/2))
   let tail1[k] = cm1[index]
   let tail2[k] = cm2[index]
   let k = k + 1

@@ -1179,6 +1179,69 @@ Flash window flag written to a file
    ``flash_thresholds`` at tt and ff_cold, with the same thresholds as
    before.
 
+Loop bench as three runs
+   Symptom: in the ``.ci/run`` of commit 96c6baa the loop run at ff_cold
+   started first and ended last, 53.6 minutes later, so CI took 62.5
+   minutes. Cause: one run held all three steps, 448 cycles at about 5 to
+   6 CPU seconds a cycle under load. Fix: the ``loop`` bench is now a
+   command, ``scripts/loop_bench.py``, which writes one deck a step with
+   ``scripts/loop_deck.py`` from ``bench/loop.sp`` and runs the three at
+   once. Each run is 144 cycles long and starts near the steady common
+   modes from the same ``.ic`` lines as the short decks. It holds the
+   previous step's input for 8 cycles, steps, and averages codes 16 to 143
+   (the -0.5 V run holds its input throughout). Power and the reference
+   currents are averaged over each run's 128 averaged cycles, and the power
+   row takes the mean of the three runs. SEL is compared with T from cycle
+   8, because cycle 2 still shows the selects that the encoder's reset
+   left. ``bench/loop.sp`` keeps the whole 448-cycle sequence for the runs
+   outside CI, and the model's step means follow the three runs. At tt,
+   beside four other runs, the runs read -500.18, +0.06 and +500.06 mV and
+   431.9 uW, against -500.06, 0.00 and +500.18 mV and 432.9 uW from the
+   single run, and took 879 to 919 s of analysis time each. Run:
+   ``signoff sim signoff/mira_gauge.toml loop --corner tt`` on the change.
+
+Three-mode offset deck with four pairs a mode
+   Symptom: ``offset_modes`` runs at reltol 1e-4 and took 9.3 to 10.5
+   minutes a corner in CI. Fix: four zero/normal pairs and four
+   swap/normal pairs instead of eight each, so the deck stops after 23
+   cycles instead of 39, and every later check moves 8 cycles earlier.
+   The zero-mode offsets moved by at most 0.09 uV and the swap-mode ones by
+   at most 0.96 uV (ss_cold, from -0.60 to -1.55 uV), against the 20 uV of
+   their rows. The sampling lead, the multiplexer gaps and the zero-mode
+   gate error moved by at most 0.006 ns, 0.006 ns and nothing. The deck
+   took 278 to 310 s at the four corners together, against 558 to 629 s.
+   Run: ``offset_modes`` at every corner on the change.
+
+Offset deck read over 8 cycles
+   Symptom: the 30 offset samples were the second-largest cost in CI.
+   Fix: the drift is read over 8 cycles after the 4 of warm-up instead of
+   12, so each sample runs 13 cycles instead of 17. Samples 1 and 2 at tt
+   read -1.29446 and -1.52522 mV against -1.29440 and -1.52480 mV, and the
+   run took 56 to 58 s against 101 to 104 s beside other runs. Run: both
+   decks with ``--samples 2`` at tt.
+
+OTA fault aimed at a typical-corner row
+   Symptom: the OTA tail fault reran ``settle`` at four corners, 10.8
+   CPU-minutes, and set the end of the faults. Fix: the row of the
+   project's own ``settling_typical`` holds the settling row's limit at tt
+   alone, and the fault must fail it. It did in the ``.ci/run`` of commit
+   96c6baa, 244 ns at tt against 200.
+
+Options that did not shorten the runs
+   On a 24-cycle copy of the loop at tt, itl4 = 30 changed neither the
+   Newton iterations (26,342) nor the rejected time points (1,172 of
+   4,896), so the rejections come from the truncation-error control, not
+   from convergence. Gear integration took 51,378 iterations and 259 s
+   against 136 s. A larger maximum step saved nothing where the clock edges
+   set the step: ``offset`` at 30.5 ns took 81 s against 88 s, and
+   ``offset_modes`` 696 s against 589 s in CI. ``settle`` with a 5 ns
+   maximum step moved its top-plate minimum from -102.9 to -127.5 mV, so
+   that deck keeps 1 ns. ``.option bypass=1`` in ``offset`` saved about 10%
+   but moved sample 2 by 45 uV, so it is not kept. In steady state the loop
+   takes 152 time points a cycle, 128 of them within 15 ns of the two clock
+   edges. Runs: copies of ``loop``, ``offset``, ``offset_modes`` and
+   ``settle`` at tt on commit 902ed85.
+
 Whole CI run
    The table gives each bench's analysis time a corner in the ``.ci/run``
    of commit 96c6baa, in minutes, as ``.ci/run`` prints it (the model bench's

@@ -21,13 +21,13 @@ DECK = os.path.join(ROOT, "bench", "loop.sp")
 
 # Each run holds the previous input for LEAD_CYCLES, then steps
 # The first run has no previous input and holds its own level throughout.
-LEAD_CYCLES = 8
-SETTLE_CYCLES = 8
+LEAD_CYCLES = 4
+SETTLE_CYCLES = 4
 FIRST = LEAD_CYCLES + SETTLE_CYCLES
 CYCLES = FIRST + loop_post.WINDOW
 
-# Compare SEL with T from the end of the lead, well after the encoder's reset
-SEL_FROM = LEAD_CYCLES
+# Compare SEL with T from cycle 4, because cycle 2 still shows the encoder's reset selects
+SEL_FROM = 4
 WINDOW_FIGURES = ("window_power_uw", "vrefp_window_ua", "vrefn_window_ua")
 ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                         r"unable to open|no such command|undefined parameter", re.I)

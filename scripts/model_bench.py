@@ -81,8 +81,9 @@ DECKS = {
 }
 KLU_DECKS = ("stab1", "stab2", "settle")
 
-# Decks run three at a time, longest first
+# Decks run longest first, three at a time on an idle machine
 # The fault reruns this bench alone after every row, when the cores are idle.
+# Among the rows the cores are busy, and parallel decks would only crowd them.
 DECK_WORKERS = 3
 DECK_ORDER = ("settle", "flash", "stab2", "stab1", "noise", "caps", "swing", "ktc")
 PARENTS = ("spice/integrator1.sp", "spice/integrator2.sp")
@@ -291,8 +292,16 @@ def swing_terms(table, loop_gain_db, points=POINTS, drop_db=RANGE_DB):
     }
 
 
+def deck_workers(load=None, cores=None):
+    load = os.getloadavg()[0] if load is None else load
+    cores = len(os.sched_getaffinity(0)) if cores is None else cores
+    return DECK_WORKERS if load + DECK_WORKERS <= cores else 1
+
+
 def run_decks(decks, folder, header, netlist):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=DECK_WORKERS) as pool:
+    workers = deck_workers()
+    progress(f"running the decks {workers} at a time")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         runs = {name: pool.submit(run_deck, name, decks[name], folder, header, netlist)
                 for name in sorted(decks, key=lambda name: (DECK_ORDER + (name,)).index(name))}
         return {name: run.result() for name, run in runs.items()}

@@ -26,7 +26,7 @@ step = int(os.path.basename(os.getcwd())[-1]) - 1
 mode = os.environ.get("FAKE_MODE", "ok")
 volts = 2 * (float(re.search(r"(?m)^Vip vips 0 pwl\(.*\s(\S+)\)$", deck)[1]) - 0.8)
 code = round(volts / 0.25)
-cycles = int(os.environ.get("FAKE_CYCLES", "144"))
+cycles = int(os.environ.get("FAKE_CYCLES", "136"))
 period, grid, vdd = 488.28125e-9, 488.28125e-9 / 16, 1.8
 names = ["time", "p1"] + [f"t{k}" for k in range(1, 9)] + [f"sel{k}" for k in range(1, 9)]
 rows = []
@@ -37,7 +37,7 @@ for index in range(3 + 16 * cycles):
     sel_count = 4 if cycle < 1 else code + 4
     if mode == "sel_slip" and step == 1 and cycle == 40:
         sel_count += 1
-    if mode == "reset_slip" and cycle == 7:
+    if mode == "reset_slip" and cycle == 3:
         sel_count -= 1
     values = [index * grid, vdd if first_half else 0.0]
     values += [vdd if t_count > k else 0.0 for k in range(8)]
@@ -107,12 +107,12 @@ def assert_fails(result, figures, text):
 
 def test_run_levels_step_from_previous_input():
     assert loop_bench.run_levels([-0.5, 0.0, 0.5]) == [
-        [(0, -0.5)], [(0, -0.5), (8, 0.0)], [(0, 0.0), (8, 0.5)]]
+        [(0, -0.5)], [(0, -0.5), (4, 0.0)], [(0, 0.0), (4, 0.5)]]
 
 
 def test_composed_deck(tmp_path):
     text = (ROOT / "bench" / "loop.sp").read_text()
-    deck = loop_bench.compose(text, [(0, 0.0), (8, 0.5)], "/h/header.spice", "/h/cells.spice",
+    deck = loop_bench.compose(text, [(0, 0.0), (4, 0.5)], "/h/header.spice", "/h/cells.spice",
                               {"tgate"}, "/project")
     lines = deck.splitlines()
     assert lines[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
@@ -120,13 +120,13 @@ def test_composed_deck(tmp_path):
     assert 'simulation="/project/build/encoder/encoder_cosim.so"' in deck
     assert "$ROOT" not in deck
 
-    # 144 cycles, the step a quarter period before cycle 8
-    assert "tran 30.517578125n 70134.2n" in lines
-    assert re.search(r"(?m)^Vip vips 0 pwl\(0 0.8 3794.180n 0.8 3796.180n 1.05\)$", deck)
-    assert re.search(r"(?m)^Vin vins 0 pwl\(0 0.8 3794.180n 0.8 3796.180n 0.55\)$", deck)
+    # 136 cycles, the step a quarter period before cycle 4
+    assert "tran 30.517578125n 66228.0n" in lines
+    assert re.search(r"(?m)^Vip vips 0 pwl\(0 0.8 1841.055n 0.8 1843.055n 1.05\)$", deck)
+    assert re.search(r"(?m)^Vin vins 0 pwl\(0 0.8 1841.055n 0.8 1843.055n 0.55\)$", deck)
 
-    # Window of cycles 16 to 143, half a period early
-    assert "meas tran irp_window avg i(Vrp) from=7578.36n to=70078.36n" in lines
+    # Window of cycles 8 to 135, half a period early
+    assert "meas tran irp_window avg i(Vrp) from=3672.11n to=66172.11n" in lines
     assert ".ic v(xm.xi1.cmfb)=0.7 v(xm.xi2.cmfb)=0.7" in lines
     assert lines.index(".control") + 1 == lines.index("set num_threads=1")
     assert "irp1" not in deck
@@ -190,8 +190,8 @@ def test_bad_run_fails(tmp_path, mode, text):
 
 
 def test_wrong_cycle_count_fails(tmp_path):
-    result, figures, _ = run(tmp_path, cycles="143")
-    assert_fails(result, figures, "found 143 rising edges of p1, expected 144")
+    result, figures, _ = run(tmp_path, cycles="135")
+    assert_fails(result, figures, "found 135 rising edges of p1, expected 136")
 
 
 def test_missing_supply_fails(tmp_path):

@@ -117,6 +117,11 @@ def test_compose_needs_a_control_section(tmp_path):
         model_bench.compose(str(deck), "header.spice", str(netlist), str(tmp_path / "out.sp"))
 
 
+@pytest.mark.parametrize("load, workers", [(0.2, 3), (5.0, 3), (5.5, 1), (12.0, 1)])
+def test_decks_run_in_parallel_only_on_idle_cores(load, workers):
+    assert model_bench.deck_workers(load, 8) == workers
+
+
 def test_parent_caps_deck_finds_every_capacitor(tmp_path):
     target = tmp_path / "parents.sp"
     cwd = os.getcwd()

@@ -60,7 +60,7 @@ def test_spectrum_plot_unequal_records_fail(tmp_path):
 
 # Loop code plot
 
-def write_step_codes(folder, levels=(-2, 0, 2), count=144, garble=None):
+def write_step_codes(folder, levels=(-2, 0, 2), count=136, garble=None):
     """Write step1 to step3/codes.txt with each run's code held."""
     for index, level in enumerate(levels, start=1):
         path = folder / f"step{index}" / "codes.txt"
@@ -98,7 +98,7 @@ def test_loop_plot_garbled_file_fails(tmp_path):
 
 
 def test_loop_plot_short_run_fails(tmp_path):
-    folder = write_step_codes(tmp_path / "loop", count=140)
+    folder = write_step_codes(tmp_path / "loop", count=132)
     result = run("plot_loop_codes.py", tmp_path / "out.png", folder)
     assert result.returncode != 0
-    assert "holds 140 codes, expected 144" in result.stderr
+    assert "holds 132 codes, expected 136" in result.stderr

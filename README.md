@@ -59,7 +59,7 @@ The model under `model/` is SystemVerilog compiled with Verilator, one module a 
 
 The plot shows the model's output at ss_hot, the corner with the lowest SNDR, for the mismatch seed on which the thermometer encoder does worst. `make plots` redraws it and the transistor loop's codes (`doc/loop_codes.png`) from a sign-off run's folders.
 
-The planted faults are all caught: an OTA1 tail drawn at half width misses the settling row (244 to 930 ns), a DAC2 unit drawn 2.80 um wide drops the model's SNDR at tt to 75.02 dB, which fails the project's row `model_sndr_typical` (the fault is judged at tt alone, so that it reruns one model bench), a layer of the encoder taking the wrong dither bit gives 47,932 differing cycles, and a DAC1 unit drawn 11.30 um wide fails LVS of the array.
+The planted faults are all caught: an OTA1 tail drawn at half width settles in 244 ns at tt, which fails the project's row `settling_typical` (the settling row's 200 ns at tt alone, so that the fault reruns one settle run), a DAC2 unit drawn 2.80 um wide drops the model's SNDR at tt to 75.02 dB, which fails the project's row `model_sndr_typical` (the fault is judged at tt alone, so that it reruns one model bench), a layer of the encoder taking the wrong dither bit gives 47,932 differing cycles, and a DAC1 unit drawn 11.30 um wide fails LVS of the array.
 
 
 Design benches that gate nothing print the figures behind the review table in `doc/design_review.rst`: `tgate` (on-resistance of each switch size), `clkgen` (phase edges, non-overlap and the time from ENC_CLK to P2D), `ota_op` (OTA margins, gain and the settling case in isolation), `ota_noise` (OTA1's in-band input-referred noise, a .noise estimate), `flash` (every threshold and the decision time), `flash_thresholds` (thresholds alone from a coarse ramp and a fine window a comparator, also for mismatch samples) and `encoder_cosim` (the encoder through d_cosim). Run them with `make corners BENCH=NAME`. The model bench runs `ota_noise` and `flash_thresholds` as two of its decks, together with `bench/ktc_noise.sp`, the known answer of its noise analysis. The design notes record the crossed corners, the whole loop with mismatch and the flash threshold spread.
@@ -137,7 +137,7 @@ Other targets:
 | model/ | the real-number model, one module a block, and its own encoder |
 | flow/ | the encoder's OpenROAD configuration, constraints, final timing script and the script that runs them |
 | bench/ | ngspice testbenches, each printing the figures that the limits name, and the encoder's Icarus benches |
-| scripts/ | the loop bench's post script (sinc²-weighted step means and the SEL-against-T count check), the model bench, spectrum and SNDR code, the flow's report reader, the flash threshold spread and the datasheet plots |
+| scripts/ | the loop bench (one transistor run a step, three at once, with the sinc²-weighted step means and the SEL-against-T count check), the generator of its decks and of the runs outside CI, the post script of the whole-sequence deck, the model bench, spectrum and SNDR code, the flow's report reader, the flash threshold spread and the datasheet plots |
 | signoff/ | the sign-off configurations of the modulator and of the drawn array, their locked limits and the list of open items |
 | design/ | configurations for runs outside CI: the crossed corners, the loop with mismatch, the between-levels run and the model with comparator offsets |
 | tests/ | pytest tests of the scripts, their test inputs and the planted faults |
