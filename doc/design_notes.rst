@@ -1186,19 +1186,44 @@ Loop bench as three runs
    6 CPU seconds a cycle under load. Fix: the ``loop`` bench is now a
    command, ``scripts/loop_bench.py``, which writes one deck a step with
    ``scripts/loop_deck.py`` from ``bench/loop.sp`` and runs the three at
-   once. Each run is 144 cycles long and starts near the steady common
+   once. Each run is 136 cycles long and starts near the steady common
    modes from the same ``.ic`` lines as the short decks. It holds the
-   previous step's input for 8 cycles, steps, and averages codes 16 to 143
+   previous step's input for 4 cycles, steps, and averages codes 8 to 135
    (the -0.5 V run holds its input throughout). Power and the reference
    currents are averaged over each run's 128 averaged cycles, and the power
    row takes the mean of the three runs. SEL is compared with T from cycle
-   8, because cycle 2 still shows the selects that the encoder's reset
+   4, because cycle 2 still shows the selects that the encoder's reset
    left. ``bench/loop.sp`` keeps the whole 448-cycle sequence for the runs
-   outside CI, and the model's step means follow the three runs. At tt,
-   beside four other runs, the runs read -500.18, +0.06 and +500.06 mV and
-   431.9 uW, against -500.06, 0.00 and +500.18 mV and 432.9 uW from the
-   single run, and took 879 to 919 s of analysis time each. Run:
-   ``signoff sim signoff/mira_gauge.toml loop --corner tt`` on the change.
+   outside CI, and the model's step means follow the three runs. At tt the
+   runs read -500.24, 0.00 and +500.06 mV and 431.9 uW, against -500.06,
+   0.00 and +500.18 mV and 432.9 uW from the single run. A first version
+   with 8 cycles of lead and 8 of settling read -500.18, +0.06 and
+   +500.06 mV. Runs: ``signoff sim signoff/mira_gauge.toml loop --corner
+   tt`` on commits 81a9477 (8 and 8) and ec7d231 (4 and 4).
+
+Three loop runs crowd the cores
+   Symptom: the ``.ci/run`` of commit 81a9477, the first with three runs a
+   corner, took 65.2 minutes and 442.6 CPU-minutes, against 62.5 and 422
+   before. Cause: signoff runs eight benches at a time and knows nothing of
+   the runs inside a command, so the four loop benches held 12 ngspice runs
+   beside four other benches for their first 31 to 38 minutes. The other
+   benches then had about two cores between them, ``startup`` started 34
+   minutes into the run, and every run was slower with 16 runs sharing
+   eight cores. Fix: less work rather than more runs at once. The loop
+   runs' lead and settling went from 8 cycles each to 4, the start-up run
+   from 140 cycles to 114 (next entry), the model bench runs its decks one
+   at a time unless the machine has three idle cores (as in the faults
+   after the rows), and ``.ci/run`` runs ``make test`` beside the sign-off.
+
+Start-up run after 114 cycles
+   The start-up run now ends after 114 cycles, 50.7 us after the supply
+   ramp ends, which still covers the row's 50 us. At ss_cold and ff_cold,
+   the corners with the latest start-up, the figure stayed 17.95 and
+   13.07 us. The common-mode errors and ripples are now read over cycles
+   106 to 113 instead of 132 to 139. At ss_cold the first integrator's
+   common mode still drifts towards VCM there (-14.8 mV, against -12.0 mV
+   26 cycles later), inside the 20 mV window. Runs: ``startup`` at ss_cold
+   and ff_cold on commit ec7d231, against the ``.ci/run`` of commit 81a9477.
 
 Three-mode offset deck with four pairs a mode
    Symptom: ``offset_modes`` runs at reltol 1e-4 and took 9.3 to 10.5
@@ -1239,8 +1264,16 @@ Options that did not shorten the runs
    that deck keeps 1 ns. ``.option bypass=1`` in ``offset`` saved about 10%
    but moved sample 2 by 45 uV, so it is not kept. In steady state the loop
    takes 152 time points a cycle, 128 of them within 15 ns of the two clock
-   edges. Runs: copies of ``loop``, ``offset``, ``offset_modes`` and
-   ``settle`` at tt on commit 902ed85.
+   edges. A time grid of 1 ns from a pulse source, only around the
+   measured phases of ``settle`` with a 10 ns maximum step elsewhere, moved
+   the settling time at tt from 128.6 to 123.2 ns and the top-plate minimum
+   at ss_cold from -95.2 to -63.2 mV, so it was not kept. The likely cause
+   is that ngspice restarts the integration at first order after every
+   breakpoint. The model's copy of
+   ``settle`` cannot simply take 10 warm periods, because the deck's
+   measurement times are written for 20. Runs: copies of ``loop``,
+   ``offset``, ``offset_modes`` and ``settle`` at tt on commit 902ed85, and
+   the grid in ``settle`` at every corner on commit 81a9477.
 
 Whole CI run
    The table gives each bench's analysis time a corner in the ``.ci/run``

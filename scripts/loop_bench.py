@@ -28,6 +28,7 @@ CYCLES = FIRST + loop_post.WINDOW
 
 # Compare SEL with T from cycle 4, because cycle 2 still shows the encoder's reset selects
 SEL_FROM = 4
+NICENESS = 10
 WINDOW_FIGURES = ("window_power_uw", "vrefp_window_ua", "vrefn_window_ua")
 ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                         r"unable to open|no such command|undefined parameter", re.I)
@@ -77,10 +78,13 @@ def netlist_cells(netlist):
 
 def run_deck(folder):
     # Run one deck in its folder and return its log
+    # The runs yield to the other benches' single runs, which signoff counts as
+    # one core each, so that those drain at full speed and the loop takes the
+    # cores they leave.
     log = os.path.join(folder, "run.log")
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
+        result = subprocess.run(["nice", "-n", str(NICENESS), "ngspice", "-b", "run.sp"], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT)
     with open(log, errors="replace") as handle:
         text = handle.read()
     errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]

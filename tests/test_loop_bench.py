@@ -43,6 +43,8 @@ for index in range(3 + 16 * cycles):
     values += [vdd if t_count > k else 0.0 for k in range(8)]
     values += [vdd if sel_count > (k + 3) % 8 else 0.0 for k in range(8)]
     rows.append(" ".join(f"{value:.8e}" for value in values))
+with open("niceness.txt", "w") as handle:
+    handle.write(str(os.nice(0)))
 if mode != "no_samples":
     with open("loop_samples.txt", "w") as handle:
         handle.write(" ".join(names) + "\n" + "\n".join(rows) + "\n")
@@ -144,6 +146,13 @@ def test_held_codes_give_exact_means(tmp_path):
     assert figures["vrefp_current_spread_pct"] == 0
     assert (folder / "step3" / "codes.txt").read_text().split()[20] == "2"
     assert result.stderr.count("Total analysis time (seconds) = 12.50") == 3
+
+
+def test_runs_yield_to_other_benches(tmp_path):
+    result, _, folder = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    for step in (1, 2, 3):
+        assert int((folder / f"step{step}" / "niceness.txt").read_text()) == min(19, os.nice(0) + 10)
 
 
 def test_levels_rename_the_means(tmp_path):
