@@ -197,7 +197,7 @@ every mode, apart from the input switches' own charge and leakage, which
 Performance
 -----------
 
-Every figure below comes from the ``.ci/run`` of commit 96c6baa in a clean
+Every figure below comes from the ``.ci/run`` of commit e2b2879 in a clean
 clone. Transistor rows simulate the schematic of every block, with
 estimated wire loads, and the DAC unit array drawn and its capacitance
 extracted. The stability rows judge each integrator's own network as its
@@ -221,24 +221,24 @@ capacitors high), ss_hot (1.62 V, 85 °C, high) and ff_cold (1.98 V,
      - Source
    * - Mean of 128 codes, -0.5 V step (mV)
      - -510 to -490
-     - -500.06
-     - -500.18
-     - -500.06
      - -500.24
+     - -500.24
+     - -500.06
+     - -500.48
      - schematic, array extracted, ``loop``
    * - Mean of 128 codes, 0 V step (mV)
      - -10 to 10
      - 0.00
-     - 0.00
+     - -0.06
      - 0.00
      - 0.00
      - schematic, array extracted, ``loop``
    * - Mean of 128 codes, +0.5 V step (mV)
      - 490 to 510
+     - 500.06
      - 500.18
-     - 500.12
-     - 499.94
-     - 500.36
+     - 500.00
+     - 500.54
      - schematic, array extracted, ``loop``
    * - count(SEL) against count(T) a cycle earlier, largest difference
      - 0
@@ -249,10 +249,10 @@ capacitors high), ss_hot (1.62 V, 85 °C, high) and ff_cold (1.98 V,
      - schematic, array extracted, ``loop``
    * - Supply power, references excluded (uW)
      - at most 600, tt
-     - 432.9
-     - 376.0
-     - 390.6
-     - 472.0
+     - 431.9
+     - 377.6
+     - 390.9
+     - 470.7
      - schematic, array extracted, ``loop``
    * - First-integrator settling to 0.05% after a full-scale step (ns)
      - at most 200
@@ -298,17 +298,17 @@ capacitors high), ss_hot (1.62 V, 85 °C, high) and ff_cold (1.98 V,
      - schematic, ``settle2``
    * - Offset in zero / swap mode against normal mode (uV)
      - within 20, the project's own
-     - -0.01 / -0.43
-     - 0.20 / -0.60
-     - 0.02 / 0.19
-     - 0.03 / -0.55
+     - -0.01 / 0.05
+     - 0.12 / -1.55
+     - 0.01 / 0.73
+     - 0.01 / 0.10
      - schematic, array extracted, ``offset_modes``
    * - VREFP / VREFN current, largest deviation of the three step averages (%)
      - at most 1, the project's own
      - 0.05 / 0.06
-     - 0.03 / 0.03
-     - 0.05 / 0.09
-     - 0.05 / 0.02
+     - 0.02 / 0.07
+     - 0.03 / 0.08
+     - 0.01 / 0.04
      - schematic, array extracted, ``loop``
    * - Start-up to both common modes within 20 mV (us)
      - at most 50
@@ -361,7 +361,7 @@ capacitors high), ss_hot (1.62 V, 85 °C, high) and ff_cold (1.98 V,
      - model
    * - Step means, -0.5 / 0 / +0.5 V (mV)
      - agree with the transistors within 5
-     - -499.94 / 0.06 / 499.88
+     - -499.88 / 0.00 / 499.88
      -
      -
      -
@@ -398,7 +398,7 @@ capacitors high), ss_hot (1.62 V, 85 °C, high) and ff_cold (1.98 V,
 The stretch rows gate nothing: a model SNDR of 88 dB, and the SFDR that a
 plain thermometer encoder would give with the same 20 mismatch seeds (at
 least 85 dB). The model's step means are compared with the transistors'
-at tt, and agree within 0.30 mV against the 5 mV allowed.
+at tt, and agree within 0.36 mV against the 5 mV allowed.
 
 The three step inputs sit on quantizer levels, where the loop hardly moves.
 With the last step at +0.31 V, between two levels, the transistor loop
@@ -461,9 +461,10 @@ fails if its .noise run of the Cs1 network misses 2kT/Cs1 by more than 5%.
 Transistor loop
 ---------------
 
-The plot shows the transistor loop's output codes at tt through the three
-input steps of the loop bench, with the encoder running in Verilator
-through d_cosim.
+The plot shows the transistor loop's output codes at tt in the loop
+bench's three runs, one for each input step, with the encoder running in
+Verilator through d_cosim. Each run starts near the steady common modes,
+holds the previous step's input for 4 cycles, and averages codes 8 to 135.
 
 .. image:: loop_codes.png
 

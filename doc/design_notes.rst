@@ -255,9 +255,9 @@ Late common mode of the second integrator past the start-up window
    left 1130 ppm at ss_hot.
 
    The table gives the steady common-mode error and ripple of both
-   integrators in the ``.ci/run`` of commit 96c6baa, against the 20 mV
+   integrators in the ``.ci/run`` of commit e2b2879, against the 20 mV
    window of the start-up row. ``startup`` reads them late in each phase
-   over the last 8 of its 140 cycles, with the loop converting 0 V.
+   over the last 8 of its 114 cycles, with the loop converting 0 V.
    ``settle2`` reads them at the same instants over the 8 cycles before
    its step, with both DACs static.
 
@@ -270,15 +270,15 @@ Late common mode of the second integrator past the start-up window
         - ss_hot
         - ff_cold
       * - ``startup``, first integrator, error / ripple
-        - -0.8 / 8.2
-        - -12.0 / 3.9
-        - 4.4 / 5.4
-        - -8.4 / 10.1
+        - 1.1 / 6.8
+        - -14.8 / 3.9
+        - 3.4 / 5.0
+        - -8.4 / 9.5
       * - ``startup``, second integrator, error / ripple
-        - 2.8 / 13.6
-        - -10.2 / 0.9
-        - 5.2 / 5.7
-        - 3.9 / 22.9
+        - 2.4 / 9.7
+        - -10.4 / 5.9
+        - 5.1 / 6.1
+        - 2.3 / 20.5
       * - ``settle2``, first integrator, error / ripple
         - 5.4 / 12.1
         - -4.0 / 20.8
@@ -292,13 +292,15 @@ Late common mode of the second integrator past the start-up window
 
    The error is the mean and the ripple the spread from lowest to highest
    of the 16 late-phase samples. The closest to the window are the first
-   integrator at ss_cold, whose mean of -12.0 mV and spread of 3.9 mV leave
-   at least 4 mV, and the second integrator at ff_cold, whose samples
-   spread over 22.9 mV about a mean of 3.9 mV and stay inside the window,
-   as the row shows. ``settle2`` starts
+   integrator at ss_cold, whose mean of -14.8 mV and spread of 3.9 mV leave
+   at least 1.2 mV, and the second integrator at ff_cold, whose samples
+   spread over 20.5 mV about a mean of 2.3 mV and stay inside the window,
+   as the row shows. The first integrator at ss_cold is still drifting
+   towards VCM at the end of the run (-12.0 mV 26 cycles later, in the
+   140-cycle run of commit 96c6baa). ``settle2`` starts
    from ``.ic`` values and reads cycles 4 to 11, so its figures still hold
    some of the common modes' settling from those values (the first
-   integrator at ss_cold ends near the -12 mV of the start-up bench), and
+   integrator at ss_cold ends near the -12 to -15 mV of the start-up bench), and
    the start-up bench gives the steady ones.
 
 Flash
@@ -702,7 +704,7 @@ as seeded samples (noise seed 2612, 2613 for the step run) and printed as
 its in-band power at the modulator input.
 
 The table gives what the model bench took from the decks and what the
-model gave, in the ``.ci/run`` of commit 96c6baa.
+model gave, in the ``.ci/run`` of commit e2b2879.
 
 .. list-table::
    :header-rows: 1
@@ -1209,11 +1211,17 @@ Three loop runs crowd the cores
    beside four other benches for their first 31 to 38 minutes. The other
    benches then had about two cores between them, ``startup`` started 34
    minutes into the run, and every run was slower with 16 runs sharing
-   eight cores. Fix: less work rather than more runs at once. The loop
-   runs' lead and settling went from 8 cycles each to 4, the start-up run
-   from 140 cycles to 114 (next entry), the model bench runs its decks one
-   at a time unless the machine has three idle cores (as in the faults
-   after the rows), and ``.ci/run`` runs ``make test`` beside the sign-off.
+   eight cores. Fix: the loop runs' lead and settling went from 8 cycles
+   each to 4, the start-up run from 140 cycles to 114 (next entry), the
+   model bench runs its decks one at a time unless the machine has three
+   idle cores (as in the faults after the rows), and ``.ci/run`` runs
+   ``make test`` beside the sign-off. The ``.ci/run`` of commit ec7d231,
+   with these changes alone, was stopped after 38 minutes, when
+   ``startup`` had only just started again behind the loop's runs. The
+   loop's runs now run at nice 10, so that the other benches' runs, which
+   signoff counts as one core each, drain at full speed and the loop
+   takes the cores that they leave. The whole run with that is in the
+   last entry.
 
 Start-up run after 114 cycles
    The start-up run now ends after 114 cycles, 50.7 us after the supply
@@ -1277,10 +1285,10 @@ Options that did not shorten the runs
 
 Whole CI run
    The table gives each bench's analysis time a corner in the ``.ci/run``
-   of commit 96c6baa, in minutes, as ``.ci/run`` prints it (the model bench's
-   wall time, because it runs its own decks). Every run shares the eight
-   cores with up to seven others, and a whole-loop run takes about a
-   quarter longer at ff_cold than at tt.
+   of commit e2b2879, in minutes, as ``.ci/run`` prints it (the model bench's
+   wall time, because it runs its own decks, and the sum of the loop's three
+   runs). Every run shares the eight cores with the others, and the loop's
+   runs yield to them.
 
    .. list-table::
       :header-rows: 1
@@ -1293,89 +1301,89 @@ Whole CI run
         - Runs
         - Minutes in all
       * - loop
-        - 43.4
-        - 45.0
-        - 40.3
-        - 53.6
+        - 138.0
+        - 144.6
+        - 133.1
+        - 156.2
         - 4
-        - 182.3
+        - 571.9
       * - startup
-        - 10.9
-        - 11.8
-        - 10.4
-        - 17.1
+        - 11.2
+        - 11.4
+        - 10.6
+        - 14.2
         - 4
-        - 50.2
+        - 47.4
       * - offset_modes
-        - 9.8
-        - 10.5
-        - 9.3
-        - 9.5
-        - 4
-        - 39.1
-      * - settle2
-        - 6.5
-        - 6.6
-        - 6.0
-        - 6.8
-        - 4
-        - 25.9
-      * - model (wall)
         - 7.2
-        - 7.5
+        - 7.4
+        - 6.7
+        - 6.9
+        - 4
+        - 28.2
+      * - settle2
+        - 7.1
         - 7.0
-        - 5.0
+        - 7.0
+        - 8.2
         - 4
-        - 26.7
+        - 29.3
+      * - model (wall)
+        - 10.9
+        - 12.6
+        - 10.8
+        - 9.8
+        - 4
+        - 44.1
       * - settle
-        - 4.1
-        - 4.0
-        - 3.6
-        - 3.8
+        - 4.3
+        - 4.4
+        - 4.3
+        - 4.4
         - 4
-        - 15.5
+        - 17.4
       * - stab1
-        - 0.2
-        - 0.4
-        - 0.2
-        - 0.2
-        - 4
-        - 1.0
-      * - stab2
-        - 0.9
-        - 1.3
+        - 0.3
         - 0.7
         - 0.3
+        - 0.3
         - 4
-        - 3.2
+        - 1.6
+      * - stab2
+        - 1.3
+        - 1.7
+        - 1.1
+        - 0.4
+        - 4
+        - 4.5
       * - dac_caps
-        - 0.2
+        - 0.3
         - 0.0
         - 0.4
         - 0.0
         - 4
-        - 0.6
+        - 0.7
       * - offset, tt
-        - 1.8 a sample at most
+        - 1.7 a sample at most
         -
         -
         -
         - 30
-        - 42.4
+        - 40.1
       * - encoder_flow
-        - 3.8
+        - 3.7
         -
         -
         -
         - 1
-        - 3.8
+        - 3.7
       * - encoder_tb
-        - 0.5
+        - 0.4
         -
         -
         -
         - 1
-        - 0.5
+        - 0.4
       * - encoder_reset
         - 0.0
         -
@@ -1384,51 +1392,51 @@ Whole CI run
         - 1
         - 0.0
       * - fault dac2_unit_width
-        - 3.6
+        - 5.2
         -
         -
         -
         - 1
-        - 3.6
+        - 5.2
       * - fault encoder_dither_stage
-        - 0.3
+        - 0.4
         -
         -
         -
         - 1
-        - 0.3
+        - 0.4
       * - fault ota_tail_width
-        - 2.7
-        - 2.6
-        - 2.7
-        - 2.8
-        - 4
-        - 10.8
+        - 4.4
+        -
+        -
+        -
+        - 1
+        - 4.4
       * - every run above
         -
         -
         -
         -
         -
-        - 406.0
+        - 799.3
 
-   The runs above add up to 406 CPU-minutes, against 8 x 62.5 = 500 core
-   minutes of the whole run. CI took 62.5 minutes: about 2 for the build
-   and the tests, under a minute for the drawn array's configuration, 53.8
-   for the rows of the models configuration and 5.7 for its faults, which
-   start only after the last row. The loop run at ff_cold starts first and
-   ends last, 53.6 minutes later, so it sets the end of the rows, and the
-   60 minutes that CI is allowed are missed by 2.5 minutes. The
-   ``.ci/run`` of commit 879df96, before the three-mode offset deck was
-   shortened and the model bench's decks ran in parallel, took 61.4
-   minutes and 403 CPU-minutes. Running the model's decks three at a time
-   shortened the DAC2 fault from 6.8 to 3.7 minutes, while the OTA fault's
-   four settle runs, 5.6 minutes, now set the faults' time. It also loaded
-   the cores while the loop runs were still going, and the loop at ff_cold
-   took 53.6 minutes against 49.4. The model bench took 8.0 to 11.9
-   CPU-minutes a corner in that run, past the 10 allowed at ss_cold and
-   ss_hot. Every run's wall time stays under half its limit, the loop at
-   ff_cold by 1.2 minutes of its 55. What remains is the loop itself: its
-   three steps as three parallel runs of 160 cycles would end the loop rows
-   near 20 minutes, and fewer settling cycles a step would cut its 448
-   cycles.
+   CI took 62.8 minutes and 436.4 CPU-minutes, as ``.ci/run`` counts
+   them: under a minute for the build, 1.1 for the drawn array's configuration,
+   55.7 for the rows of the models configuration and 5.3 for its faults,
+   which start only after the last row. ``make test`` ran beside the
+   sign-off. The table's sum is not CPU time, because the loop's runs ran at
+   a lower priority and their analysis time includes the time they waited
+   for a core. The other benches' runs drained at full speed: the offset
+   samples were done 17 minutes into the run and ``startup`` started
+   after 19, against 34 in the run of commit 81a9477. The loop's runs then
+   ended last of the rows, at ff_cold 53.1 minutes after they started, past
+   half of the bench's 100 minutes, and ``offset_modes`` waited for their
+   slots. The model bench took 9.6 to 12.3 CPU-minutes a corner, past the
+   10 allowed at three corners, because it ran its decks one at a time
+   beside the busy cores and so read more of them. The 60 minutes allowed
+   are still missed, by 2.8 minutes. The machine was busy throughout, so
+   the run is bound by its CPU time (436 CPU-minutes over eight cores is
+   54.6 minutes) rather than by any one run. About half of that is the
+   transistor loop itself, 12 runs of 136 cycles and 4 start-up runs of
+   114 cycles at about 5 CPU seconds a cycle. Reaching 45 minutes needs
+   less CPU time in those runs, not another order of the runs.

@@ -325,22 +325,27 @@ that the cells name.
      - A clean clone's CI took 132.6 minutes on a slower machine, and CI is
        stopped at 120.
      - Breaks landing
-     - The offset deck starts near its steady common modes and reads its
-       12 cycles after 4 instead of 26, which cuts its Newton iterations to
-       44% with every sample within 0.003 mV of the long deck. The model
-       fault fails the project's row ``model_sndr_typical`` at tt alone, so
-       it reruns one model bench instead of four. The settle deck starts
-       from the same common modes and steps after 20 periods instead of 30,
-       and ``offset_modes`` reads its modes after 6 cycles instead of 16.
-       The model bench finds the flash thresholds by a coarse ramp and one
-       window a comparator, keeps KLU for its stability and settling decks,
-       and runs its decks three at a time.
+     - The offset deck starts near its steady common modes and reads 8
+       cycles after 4, 13 cycles in all instead of 39, with the samples
+       checked within 0.4 uV of the 12-cycle reading. The model fault fails the
+       project's row ``model_sndr_typical`` and the OTA fault the row
+       ``settling_typical``, both at tt alone, so each reruns one bench.
+       The settle deck starts from the same common modes and steps after
+       20 periods instead of 30. ``offset_modes`` reads its modes after 6
+       cycles and four pairs a mode. The model bench finds the flash
+       thresholds by a coarse ramp and one window a comparator, keeps KLU
+       for its stability and settling decks, and runs its decks three at a
+       time only on idle cores. The loop bench runs its three steps as
+       three runs of 136 cycles at once, at a lower priority than the
+       other benches' runs, and the start-up run ends after 114 cycles.
+       ``.ci/run`` runs ``make test`` beside the sign-off.
      - The run-time table in the design notes and the times that
-       ``.ci/run`` prints. CI took 62.5 minutes and 422 CPU-minutes in the
-       ``.ci/run`` of commit 96c6baa, and 61.4 minutes in that of commit
-       879df96, so the 60 minutes allowed are still missed, by the loop run
-       at ff_cold (53.6 minutes) and the load beside it. The rows took
-       53.8 minutes and the faults 5.7.
+       ``.ci/run`` prints. CI took 62.8 minutes and 436.4
+       CPU-minutes in the ``.ci/run`` of commit e2b2879 (rows 55.7, faults
+       5.3), against 62.5 and 422 in that of commit 96c6baa and 65.2 and
+       442.6 in that of commit 81a9477, so the 60 minutes allowed are
+       still missed. The run is bound by its CPU time, about half of which
+       is the transistor loop and start-up runs.
    * - R29
      - The datasheet said that the transistor loop at tt converts +0.5 V at
        once after +1.2 V for 64 cycles, and no record gave that run.

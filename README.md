@@ -15,23 +15,23 @@ The two integrators are delaying and fully differential, with PMOS-input folded-
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 96c6baa in a clean clone with an empty HOME, which took 62.5 minutes and 422 CPU-minutes on eight cores. `signoff run signoff/dac_array.toml` ended SIGNOFF PASS. `signoff run signoff/mira_gauge.toml` ended SIGNOFF OPEN, and the only rows that failed are the six of the decimation filter, which is not built yet. `signoff/pending` also keeps two items of the project's own open: the transistor loop's distortion, which the loop bench's tolerance cannot resolve, and the model's second-integrator settling error, which still comes from the `stab2` crossover. Transistor rows simulate the schematic (transistors with estimated wire loads, encoder in Verilator through d_cosim) with the DAC unit array drawn and its capacitance extracted. Model rows come from the real-number model, whose parameters the `model` bench takes from decks of the same netlists at the same corner. Logic rows come from Icarus and from the OpenROAD flow. The datasheet, `doc/datasheet.rst`, gives the same table with the pins, the operating conditions and the plots.
+Every figure below comes from the `.ci/run` of commit e2b2879 in a clean clone with an empty HOME, which took 62.8 minutes and 436 CPU-minutes on eight cores. `signoff run signoff/dac_array.toml` ended SIGNOFF PASS. `signoff run signoff/mira_gauge.toml` ended SIGNOFF OPEN, and the only rows that failed are the six of the decimation filter, which is not built yet. `signoff/pending` also keeps two items of the project's own open: the transistor loop's distortion, which the loop bench's tolerance cannot resolve, and the model's second-integrator settling error, which still comes from the `stab2` crossover. Transistor rows simulate the schematic (transistors with estimated wire loads, encoder in Verilator through d_cosim) with the DAC unit array drawn and its capacitance extracted. Model rows come from the real-number model, whose parameters the `model` bench takes from decks of the same netlists at the same corner. Logic rows come from Icarus and from the OpenROAD flow. The datasheet, `doc/datasheet.rst`, gives the same table with the pins, the operating conditions and the plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Mean of 128 codes, -0.5 V step (mV) | -510 to -490 | -500.06 | -500.18 | -500.06 | -500.24 |
-| Mean of 128 codes, 0 V step (mV) | -10 to 10 | 0.00 | 0.00 | 0.00 | 0.00 |
-| Mean of 128 codes, +0.5 V step (mV) | 490 to 510 | 500.18 | 500.12 | 499.94 | 500.36 |
+| Mean of 128 codes, -0.5 V step (mV) | -510 to -490 | -500.24 | -500.24 | -500.06 | -500.48 |
+| Mean of 128 codes, 0 V step (mV) | -10 to 10 | 0.00 | -0.06 | 0.00 | 0.00 |
+| Mean of 128 codes, +0.5 V step (mV) | 490 to 510 | 500.06 | 500.18 | 500.00 | 500.54 |
 | count(SEL) against count(T) a cycle earlier, largest difference | 0 | 0 | 0 | 0 | 0 |
-| Supply power, references excluded (uW) | at most 600, tt | 432.9 | 376.0 | 390.6 | 472.0 |
+| Supply power, references excluded (uW) | at most 600, tt | 431.9 | 377.6 | 390.9 | 470.7 |
 | First-integrator settling to 0.05% after a full-scale step (ns) | at most 200 | 128.6 | 133.9 | 159.5 | 100.0 |
 | Lowest top-plate / summing-node voltage of the first integrator in that step (mV) | printed | -102.9 / -68.2 | -95.2 / -56.0 | -88.3 / -40.8 | -116.6 / -92.4 |
 | First-integrator offset before trim, |mean| + 3 sigma of 30 samples (mV) | at most 5, tt | 3.34 (mean 0.00, sigma 1.11) |  |  |  |
 | OTA1 phase margin, differential / common mode, worse phase (deg) | 60 / 45 | 69.3 / 75.8 | 65.6 / 85.4 | 69.6 / 75.9 | 66.8 / 76.5 |
 | OTA2 phase margin, differential / common mode, worse phase (deg) | 60 / 45 | 89.5 / 71.4 | 91.4 / 73.5 | 91.4 / 71.1 | 87.9 / 71.8 |
 | Second-integrator settling error at the flash's latch after a 1 V step (ppm) | at most 1000, the project's own | 159 | 140 | 108 | 180 |
-| Offset in zero / swap mode against normal mode (uV) | within 20, the project's own | -0.01 / -0.43 | 0.20 / -0.60 | 0.02 / 0.19 | 0.03 / -0.55 |
-| VREFP / VREFN current, largest deviation of the three step averages (%) | at most 1, the project's own | 0.05 / 0.06 | 0.03 / 0.03 | 0.05 / 0.09 | 0.05 / 0.02 |
+| Offset in zero / swap mode against normal mode (uV) | within 20, the project's own | -0.01 / 0.05 | 0.12 / -1.55 | 0.01 / 0.73 | 0.01 / 0.10 |
+| VREFP / VREFN current, largest deviation of the three step averages (%) | at most 1, the project's own | 0.05 / 0.06 | 0.02 / 0.07 | 0.03 / 0.08 | 0.01 / 0.04 |
 | Start-up to both common modes within 20 mV (us) | at most 50 | 13.6 | 17.9 | 13.1 | 13.1 |
 | Largest DAC unit deviation from the array mean (%) | at most 0.3 | 0.020 | 0.018 | 0.018 | 0.023 |
 | SNDR, -2 dBFS at 1031.25 Hz, 8 kHz band (dB) | at least 80 | 88.85 | 90.60 | 88.19 | 89.71 |
@@ -39,7 +39,7 @@ Every figure below comes from the `.ci/run` of commit 96c6baa in a clean clone w
 | SFDR with a thermometer encoder, same seeds (dB) | stretch, at least 85 | 58.09 | 58.12 | 58.11 | 58.20 |
 | Largest stable sine, integrators within 20 dB of their OTA's mid-range gain (dBFS) | at least -1.0, the project's own | -0.2 | -0.2 | -0.4 | -0.2 |
 | Recovery after +1.2 V for 64 cycles, to a sinc² mean within 10 mV of +0.5 V (cycles) | at most 64, the project's own | 0 | 0 | 0 | 0 |
-| Step means, -0.5 / 0 / +0.5 V (mV) | agree with the transistors within 5 | -499.94 / 0.06 / 499.88 |  |  |  |
+| Step means, -0.5 / 0 / +0.5 V (mV) | agree with the transistors within 5 | -499.88 / 0.00 / 499.88 |  |  |  |
 | Encoder against the model encoder, differing cycles of 103,001 | 0, at least 100,000 cycles | 0 |  |  |  |
 | Unknown output bits after reset | 0 | 0 |  |  |  |
 | Setup / hold slack, routed, 5% derate (ns) | at least 0 | 2.43 / 0.19 |  |  |  |
@@ -53,7 +53,7 @@ The array is drawn by `layout/dac_array.py` with klayout.db: 32 active units of 
 
 The picture is drawn from the GDS by `make plot` (`layout/plot_dac_array.py`).
 
-The model under `model/` is SystemVerilog compiled with Verilator, one module a block: the integrators with the pole error of their OTA's loop gain and the first integrator's settling error, the DACs as sums of element capacitances, the flash as the measured thresholds, the model's own encoder (written apart from `rtl/`, with a thermometer mode) and the input with its noise. The `model` bench runs `stab1`, `stab2`, `settle`, `flash_thresholds`, `dac_caps`, `ota_noise`, `ktc_noise`, `ota_swing` and a deck of the integrators' capacitors at the corner, three at a time, then the model. The stability and settling decks keep the configuration's KLU solver, as on their own rows, and the others take the sparse solver, because KLU breaks .noise and slows the flash. Noise is an estimate from .noise runs, because ngspice has no periodic noise analysis, and the bench fails if its .noise run of the Cs1 network misses 2kT/Cs1 by more than 5%. The model bench took 8.0 to 11.9 minutes of CPU time a corner in CI.
+The model under `model/` is SystemVerilog compiled with Verilator, one module a block: the integrators with the pole error of their OTA's loop gain and the first integrator's settling error, the DACs as sums of element capacitances, the flash as the measured thresholds, the model's own encoder (written apart from `rtl/`, with a thermometer mode) and the input with its noise. The `model` bench runs `stab1`, `stab2`, `settle`, `flash_thresholds`, `dac_caps`, `ota_noise`, `ktc_noise`, `ota_swing` and a deck of the integrators' capacitors at the corner, one at a time while the other benches keep the cores busy and three at a time when three cores are idle, then the model. The stability and settling decks keep the configuration's KLU solver, as on their own rows, and the others take the sparse solver, because KLU breaks .noise and slows the flash. Noise is an estimate from .noise runs, because ngspice has no periodic noise analysis, and the bench fails if its .noise run of the Cs1 network misses 2kT/Cs1 by more than 5%. The model bench took 9.6 to 12.3 minutes of CPU time a corner in CI.
 
 ![Model output spectrum](doc/model_spectrum.png)
 
@@ -66,29 +66,29 @@ Design benches that gate nothing print the figures behind the review table in `d
 
 ### Simulation time
 
-ngspice's analysis time of each run in the same CI run, with up to eight runs sharing the eight cores, is given below in minutes, with the model bench's wall time (it runs its own decks, three at a time). The whole-loop run at ff_cold is the longest, and sets the end of the rows. The models configuration took 53.8 minutes for its rows and 5.7 for its three faults, which run after the rows. The design notes add each fault's reruns and sum every run against the eight cores.
+ngspice's analysis time of each run in the same CI run is given below in minutes, with the model bench's wall time (it runs its own decks). The loop's figure is the sum of its three runs, which run together at a lower priority than the other benches' runs, so each takes the cores that the rest leave and its time includes the time it waited for one. The models configuration took 55.6 minutes for its rows and 5.3 for its three faults, which run after the rows, and the whole `.ci/run` took 62.8 minutes, over the 60 allowed, with 436 CPU-minutes. The design notes add each fault's reruns and explain why the run is bound by its CPU time.
 
 | bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| loop | 43.4 | 45.0 | 40.3 | 53.6 |
-| startup | 10.9 | 11.8 | 10.4 | 17.1 |
-| offset_modes | 9.8 | 10.5 | 9.3 | 9.5 |
-| settle2 | 6.5 | 6.6 | 6.0 | 6.8 |
-| model | 7.2 | 7.5 | 7.0 | 5.0 |
-| settle | 4.1 | 4.0 | 3.6 | 3.8 |
-| stab1 | 0.2 | 0.4 | 0.2 | 0.2 |
-| stab2 | 0.9 | 1.3 | 0.7 | 0.3 |
-| dac_caps | 0.2 | 0.0 | 0.4 | 0.0 |
-| offset, 30 samples at tt | 42.4 in all, 1.8 at most |  |  |  |
-| encoder_flow | 3.8 |  |  |  |
-| encoder_tb | 0.5 |  |  |  |
+| loop | 138.0 | 144.6 | 133.1 | 156.2 |
+| startup | 11.2 | 11.4 | 10.6 | 14.2 |
+| offset_modes | 7.2 | 7.4 | 6.7 | 6.9 |
+| settle2 | 7.1 | 7.0 | 7.0 | 8.2 |
+| model | 10.9 | 12.6 | 10.8 | 9.8 |
+| settle | 4.3 | 4.4 | 4.3 | 4.4 |
+| stab1 | 0.3 | 0.7 | 0.3 | 0.3 |
+| stab2 | 1.3 | 1.7 | 1.1 | 0.4 |
+| dac_caps | 0.3 | 0.0 | 0.4 | 0.0 |
+| offset, 30 samples at tt | 40.1 in all, 1.7 at most |  |  |  |
+| encoder_flow | 3.7 |  |  |  |
+| encoder_tb | 0.4 |  |  |  |
 | encoder_reset | 0.0 |  |  |  |
 
 ## Running it
 
 You need the sky130A PDK under `PDK_ROOT`, ngspice 45 with XSPICE and vlnggen, Verilator, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `FLOW_HOME`, Magic, Netgen, KLayout, Python 3 with pip, and the project's sign-off command `signoff`. The make targets install the Python packages of `requirements.txt` (numpy, scipy, pytest, klayout and matplotlib) themselves. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Run the whole modulator at the typical corner from a fresh clone (43.4 minutes of analysis time in CI, with seven other runs beside it):
+Run the whole modulator at the typical corner from a fresh clone (three runs of 136 cycles together, about 11 CPU-minutes each at the 4.8 s a cycle that a 24-cycle copy took alone at tt):
 
 ```
 make loop
