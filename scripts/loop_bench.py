@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import loop_deck  # noqa: E402
 import loop_post  # noqa: E402
+import spice_deck  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "bench", "loop.sp")
@@ -52,28 +53,13 @@ def run_levels(levels):
     return runs
 
 
-def compose(text, levels, header, netlist, cells, root):
+def compose(text, levels, header, netlist, root):
     # One run's deck with the signoff models and cells in place of the deck's own
     deck = loop_deck.derive(text, CYCLES, levels=levels, initial=True, window=(FIRST, loop_post.WINDOW))
-    lines = deck.splitlines()
-    body = []
-    for line in lines[1:]:
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        if match:
-            if os.path.splitext(os.path.basename(match[1]))[0] in cells:
-                continue
-            line = f".include {os.path.join(root, match[1])}"
-        body.append(line.replace("$ROOT", root))
-        if line.strip().lower() == ".control":
-            body.append("set num_threads=1")
-    if not any(line.strip().lower() == ".control" for line in body):
-        raise BenchError("the loop deck has no .control section")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
-
-
-def netlist_cells(netlist):
-    with open(netlist) as handle:
-        return set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.M | re.I))
+    try:
+        return spice_deck.compose(deck, header, netlist, sparse=False, root=root)
+    except spice_deck.ComposeError as error:
+        raise BenchError(f"the loop deck {error}") from None
 
 
 def run_deck(folder):
@@ -151,14 +137,13 @@ def main(arguments=None):
         # Write one deck a step
         with open(DECK) as handle:
             text = handle.read()
-        cells = netlist_cells(netlist)
         runs = run_levels([volts for _, volts in steps])
         folders = []
         for index, ((name, _), levels) in enumerate(zip(steps, runs), start=1):
             run_folder = os.path.join(folder, f"step{index}")
             os.makedirs(run_folder, exist_ok=True)
             with open(os.path.join(run_folder, "run.sp"), "w") as handle:
-                handle.write(compose(text, levels, header, netlist, cells, ROOT))
+                handle.write(compose(text, levels, header, netlist, ROOT))
             folders.append(run_folder)
             progress(f"step {index} ({name}): input {' then '.join(f'{v:+.3g} V from cycle {c}' for c, v in levels)}, "
                      f"{CYCLES} cycles, codes {FIRST} to {CYCLES - 1} averaged")

@@ -17,6 +17,7 @@ import loop_bench  # noqa: E402
 import loop_post  # noqa: E402
 import overload_post  # noqa: E402
 import spectrum  # noqa: E402
+import spice_deck  # noqa: E402
 
 MODEL = "build/model/modulator"
 SAMPLE_RATE = spectrum.SAMPLE_RATE
@@ -112,25 +113,14 @@ def environment(name):
 
 
 def compose(deck, header, netlist, target, sparse=True):
-    # Drop the deck's own copies of the cells, and select the sparse solver when asked
-    with open(netlist) as handle:
-        cells = set(re.findall(r"^\.subckt\s+(\S+)", handle.read(), re.M | re.I))
     with open(deck) as handle:
-        lines = handle.read().splitlines()
-    body = []
-    for line in lines[1:]:
-        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        if match:
-            if os.path.splitext(os.path.basename(match.group(1)))[0] in cells:
-                continue
-            line = f".include {os.path.abspath(match.group(1))}"
-        body.append(line)
-        if line.strip().lower() == ".control":
-            body += (["option sparse"] if sparse else []) + ["set num_threads=1"]
-    if ".control" not in [line.strip().lower() for line in body]:
-        raise BenchError(f"{deck} has no .control section")
+        text = handle.read()
+    try:
+        text = spice_deck.compose(text, header, netlist, sparse)
+    except spice_deck.ComposeError as error:
+        raise BenchError(f"{deck} {error}") from None
     with open(target, "w") as handle:
-        handle.write("\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n")
+        handle.write(text)
 
 
 def parent_caps_deck(target):

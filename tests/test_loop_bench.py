@@ -114,10 +114,11 @@ def test_run_levels_step_from_previous_input():
 
 def test_composed_deck(tmp_path):
     text = (ROOT / "bench" / "loop.sp").read_text()
-    deck = loop_bench.compose(text, [(0, 0.0), (4, 0.5)], "/h/header.spice", "/h/cells.spice",
-                              {"tgate"}, "/project")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tgate a b en enb vdd vss\n.ends\n")
+    deck = loop_bench.compose(text, [(0, 0.0), (4, 0.5)], "/h/header.spice", str(netlist), "/project")
     lines = deck.splitlines()
-    assert lines[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
+    assert lines[1:3] == [".include /h/header.spice", f".include {netlist}"]
     assert ".include /project/spice/integrator1.sp" in lines
     assert 'simulation="/project/build/encoder/encoder_cosim.so"' in deck
     assert "$ROOT" not in deck

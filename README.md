@@ -137,7 +137,7 @@ Other targets:
 | model/ | the real-number model, one module a block, and its own encoder |
 | flow/ | the encoder's OpenROAD configuration, constraints, final timing script and the script that runs them |
 | bench/ | ngspice testbenches, each printing the figures that the limits name, and the encoder's Icarus benches |
-| scripts/ | the loop bench (one transistor run a step, three at once, with the sinc²-weighted step means and the SEL-against-T count check), the generator of its decks and of the runs outside CI, the post script of the whole-sequence deck, the model bench, spectrum and SNDR code, the flow's report reader, the flash threshold spread and the datasheet plots |
+| scripts/ | the loop bench (one transistor run a step, three at once, with the sinc²-weighted step means and the SEL-against-T count check), the generator of its decks and of the runs outside CI, the composition of a deck with the sign-off models and cells that the loop and model benches share, the post script of the whole-sequence deck, the model bench, spectrum and SNDR code, the flow's report reader, the flash threshold spread and the datasheet plots |
 | signoff/ | the sign-off configurations of the modulator and of the drawn array, their locked limits and the list of open items |
 | design/ | configurations for runs outside CI: the crossed corners, the loop with mismatch, the between-levels run and the model with comparator offsets |
 | tests/ | pytest tests of the scripts, their test inputs and the planted faults |
