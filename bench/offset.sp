@@ -1,7 +1,8 @@
 first integrator input-referred offset
 * Input shorted to VCM and DAC1 at code 0: the output drift per cycle over
-* 8 cycles, divided by c1 = 1/4, is the input-referred offset. The deck
-* starts near the steady common modes and gives them 4 cycles to settle.
+* 4 cycles, divided by c1 = 1/4, is the input-referred offset. The deck
+* starts near the steady common modes and gives them 2 cycles to settle.
+* Against 4 cycles to settle and 8 read, six samples moved by at most 8 uV.
 .include spice/integrator1.sp
 .include spice/integrator2.sp
 .param period=488.28125n
@@ -44,20 +45,20 @@ XI2 int1p int1n int2p int2n hi hi hi hi lo lo lo lo vcmi vcm vrefp vrefn
 
 .save v(int1p) v(int1n) v(p2) v(vdd)
 .control
-tran 5n 6.496875u
+tran 5n 3.5671875u
 let vd = v(int1p) - v(int1n)
 meas tran vsup find v(vdd) at=1u
 let half = vsup/2
 
-* read the output at the end of P2 of cycles 4 and 12
-meas tran ta when v(p2)=half fall=1 td=2.3u
-meas tran tb when v(p2)=half fall=1 td=6.196875u
+* read the output at the end of P2 of cycles 2 and 6
+meas tran ta when v(p2)=half fall=1 td=1.3234375u
+meas tran tb when v(p2)=half fall=1 td=3.2765625u
 let ta3 = ta - 3n
 let tb3 = tb - 3n
 meas tran va find vd at=$&ta3
 meas tran vb find vd at=$&tb3
-let offset = 1e3*(vb - va)/8/0.25
-let drift = 1e6*(vb - va)/8
+let offset = 1e3*(vb - va)/4/0.25
+let drift = 1e6*(vb - va)/4
 echo "drift_uv_per_cycle = $&drift"
 echo "offset_mv = $&offset"
 

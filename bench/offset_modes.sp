@@ -17,58 +17,58 @@ Rib vdd ibias 100meg
 Vck clks 0 pulse(0 {vdd} 10n 2n 2n {period/2-2n} {period})
 Rck clks clk 100
 
-* input at VCM to cycle 13, then -0.5 V in normal and +0.5 V in swap cycles
+* input at VCM to cycle 9, then -0.5 V in normal and +0.5 V in swap cycles
 * Each change comes in the middle of P2, a quarter period before its cycle.
-Vip vips 0 pwl(0 {vcm} {10n+13.75*period} {vcm} {10n+13.75*period+2n} {vcm-0.25} {10n+14.75*period} {vcm-0.25}
+Vip vips 0 pwl(0 {vcm} {10n+9.75*period} {vcm} {10n+9.75*period+2n} {vcm-0.25} {10n+10.75*period} {vcm-0.25}
++ {10n+10.75*period+2n} {vcm+0.25} {10n+11.75*period} {vcm+0.25}
++ {10n+11.75*period+2n} {vcm-0.25} {10n+12.75*period} {vcm-0.25}
++ {10n+12.75*period+2n} {vcm+0.25} {10n+13.75*period} {vcm+0.25}
++ {10n+13.75*period+2n} {vcm-0.25} {10n+14.75*period} {vcm-0.25}
 + {10n+14.75*period+2n} {vcm+0.25} {10n+15.75*period} {vcm+0.25}
 + {10n+15.75*period+2n} {vcm-0.25} {10n+16.75*period} {vcm-0.25}
 + {10n+16.75*period+2n} {vcm+0.25} {10n+17.75*period} {vcm+0.25}
-+ {10n+17.75*period+2n} {vcm-0.25} {10n+18.75*period} {vcm-0.25}
-+ {10n+18.75*period+2n} {vcm+0.25} {10n+19.75*period} {vcm+0.25}
-+ {10n+19.75*period+2n} {vcm-0.25} {10n+20.75*period} {vcm-0.25}
-+ {10n+20.75*period+2n} {vcm+0.25} {10n+21.75*period} {vcm+0.25}
-+ {10n+21.75*period+2n} {vcm-0.25})
-Vin vins 0 pwl(0 {vcm} {10n+13.75*period} {vcm} {10n+13.75*period+2n} {vcm+0.25} {10n+14.75*period} {vcm+0.25}
++ {10n+17.75*period+2n} {vcm-0.25})
+Vin vins 0 pwl(0 {vcm} {10n+9.75*period} {vcm} {10n+9.75*period+2n} {vcm+0.25} {10n+10.75*period} {vcm+0.25}
++ {10n+10.75*period+2n} {vcm-0.25} {10n+11.75*period} {vcm-0.25}
++ {10n+11.75*period+2n} {vcm+0.25} {10n+12.75*period} {vcm+0.25}
++ {10n+12.75*period+2n} {vcm-0.25} {10n+13.75*period} {vcm-0.25}
++ {10n+13.75*period+2n} {vcm+0.25} {10n+14.75*period} {vcm+0.25}
 + {10n+14.75*period+2n} {vcm-0.25} {10n+15.75*period} {vcm-0.25}
 + {10n+15.75*period+2n} {vcm+0.25} {10n+16.75*period} {vcm+0.25}
 + {10n+16.75*period+2n} {vcm-0.25} {10n+17.75*period} {vcm-0.25}
-+ {10n+17.75*period+2n} {vcm+0.25} {10n+18.75*period} {vcm+0.25}
-+ {10n+18.75*period+2n} {vcm-0.25} {10n+19.75*period} {vcm-0.25}
-+ {10n+19.75*period+2n} {vcm+0.25} {10n+20.75*period} {vcm+0.25}
-+ {10n+20.75*period+2n} {vcm-0.25} {10n+21.75*period} {vcm-0.25}
-+ {10n+21.75*period+2n} {vcm+0.25})
++ {10n+17.75*period+2n} {vcm+0.25})
 Rip vips vinp 100
 Rin vins vinn 100
 
-* zero in the even cycles 6 to 12, swap in the odd cycles 15 to 21
+* zero in the even cycles 2 to 8, swap in the odd cycles 11 to 17
 * Each mode change ends 1 ns before CLK falls, before P1 opens the top plates
 * and earlier than ENC_CLK, so every cycle shows whether the gating holds the
 * mode until the previous sample is taken.
-Vzr zrs 0 pwl(0 0 {10n+5.5*period-3n} 0 {10n+5.5*period-1n} {vdd} {10n+6.5*period-3n} {vdd}
+Vzr zrs 0 pwl(0 0 {10n+1.5*period-3n} 0 {10n+1.5*period-1n} {vdd} {10n+2.5*period-3n} {vdd}
++ {10n+2.5*period-1n} 0 {10n+3.5*period-3n} 0
++ {10n+3.5*period-1n} {vdd} {10n+4.5*period-3n} {vdd}
++ {10n+4.5*period-1n} 0 {10n+5.5*period-3n} 0
++ {10n+5.5*period-1n} {vdd} {10n+6.5*period-3n} {vdd}
 + {10n+6.5*period-1n} 0 {10n+7.5*period-3n} 0
 + {10n+7.5*period-1n} {vdd} {10n+8.5*period-3n} {vdd}
-+ {10n+8.5*period-1n} 0 {10n+9.5*period-3n} 0
-+ {10n+9.5*period-1n} {vdd} {10n+10.5*period-3n} {vdd}
-+ {10n+10.5*period-1n} 0 {10n+11.5*period-3n} 0
-+ {10n+11.5*period-1n} {vdd} {10n+12.5*period-3n} {vdd}
-+ {10n+12.5*period-1n} 0)
-Vsw sws 0 pwl(0 0 {10n+14.5*period-3n} 0 {10n+14.5*period-1n} {vdd} {10n+15.5*period-3n} {vdd}
++ {10n+8.5*period-1n} 0)
+Vsw sws 0 pwl(0 0 {10n+10.5*period-3n} 0 {10n+10.5*period-1n} {vdd} {10n+11.5*period-3n} {vdd}
++ {10n+11.5*period-1n} 0 {10n+12.5*period-3n} 0
++ {10n+12.5*period-1n} {vdd} {10n+13.5*period-3n} {vdd}
++ {10n+13.5*period-1n} 0 {10n+14.5*period-3n} 0
++ {10n+14.5*period-1n} {vdd} {10n+15.5*period-3n} {vdd}
 + {10n+15.5*period-1n} 0 {10n+16.5*period-3n} 0
 + {10n+16.5*period-1n} {vdd} {10n+17.5*period-3n} {vdd}
-+ {10n+17.5*period-1n} 0 {10n+18.5*period-3n} 0
-+ {10n+18.5*period-1n} {vdd} {10n+19.5*period-3n} {vdd}
-+ {10n+19.5*period-1n} 0 {10n+20.5*period-3n} 0
-+ {10n+20.5*period-1n} {vdd} {10n+21.5*period-3n} {vdd}
-+ {10n+21.5*period-1n} 0)
++ {10n+17.5*period-1n} 0)
 Rzr zrs zero 1k
 Rsw sws swap 1k
 
-* DAC code 0 to cycle 13, then -2, changed in the middle of P1 of cycle 14
+* DAC code 0 to cycle 9, then -2, changed in the middle of P1 of cycle 10
 * The drawn array's odd elements are 0.04% smaller than its even ones, so
 * each code holds as many odd as even elements high. Otherwise a static code
 * reads up to 200 uV.
-Vsa sas 0 pwl(0 {vdd} {10n+14.25*period} {vdd} {10n+14.25*period+2n} 0)
-Vsc scs 0 pwl(0 0 {10n+14.25*period} 0 {10n+14.25*period+2n} {vdd})
+Vsa sas 0 pwl(0 {vdd} {10n+10.25*period} {vdd} {10n+10.25*period+2n} 0)
+Vsc scs 0 pwl(0 0 {10n+10.25*period} 0 {10n+10.25*period+2n} {vdd})
 Rs1 sas s1 100
 Rs2 sas s2 100
 Rs3 sas s3 100
@@ -103,7 +103,7 @@ XI2 int1p int1n int2p int2n hi hi hi hi lo lo lo lo vcmi vcm vrefp vrefn
 .save v(xi1.xn.in) v(xi1.xn.inb) v(xi1.xn.sw) v(xi1.xn.swb) v(xi1.xn.cm) v(xi1.xn.cmb)
 .control
 let period = 488.28125e-9
-tran 5n 1.12647e-05
+tran 5n 9.311575e-06
 let vd = v(int1p) - v(int1n)
 meas tran vsup find v(vdd) at=1u
 let half = vsup/2
@@ -111,12 +111,12 @@ let low = 0.2*vsup
 let high = 0.8*vsup
 
 * output step of each cycle, read at the end of its P2
-* Zero and normal mode alternate in cycles 6 to 13 with the input at VCM,
-* and swap at +0.5 V with normal at -0.5 V in cycles 15 to 22, so that a slow
+* Zero and normal mode alternate in cycles 2 to 9 with the input at VCM,
+* and swap at +0.5 V with normal at -0.5 V in cycles 11 to 18, so that a slow
 * drift of the integrator moves both modes of a pair alike.
-let td = 10e-9 + 5.7*period
+let td = 10e-9 + 1.7*period
 meas tran ta when v(p2)=half fall=1 td=$&td
-let td = 10e-9 + 14.7*period
+let td = 10e-9 + 10.7*period
 meas tran tb when v(p2)=half fall=1 td=$&td
 let zero_sum = 0
 let normal_sum = 0
@@ -161,17 +161,17 @@ echo "swap_p500_drift_uv = $&swap_drift"
 echo "zero_offset_uv = $&zero_offset"
 echo "swap_offset_uv = $&swap_offset"
 
-* top plate open before the input switch starts to open, cycles 16 and 17
+* top plate open before the input switch starts to open, cycles 12 and 13
 * A switch counts as off with its NMOS gate below 20% and its PMOS gate
 * above 80% of the supply, and as closing once either passes the other mark.
-let td = 10e-9 + 16.25*period
+let td = 10e-9 + 12.25*period
 meas tran np1a when v(p1)=low fall=1 td=$&td
 meas tran np1b when v(p1b)=high rise=1 td=$&td
 meas tran nina when v(xi1.xn.in)=high fall=1 td=$&td
 meas tran ninb when v(xi1.xn.inb)=low rise=1 td=$&td
 let lead = 1e9*(nina + (ninb - nina)*(ninb lt nina) - np1a - (np1b - np1a)*(np1b gt np1a))
 echo "sample_lead_ns = $&lead"
-let td = 10e-9 + 17.25*period
+let td = 10e-9 + 13.25*period
 meas tran sp1a when v(p1)=low fall=1 td=$&td
 meas tran sp1b when v(p1b)=high rise=1 td=$&td
 meas tran swa when v(xi1.xn.sw)=high fall=1 td=$&td
@@ -179,8 +179,8 @@ meas tran swb when v(xi1.xn.swb)=low rise=1 td=$&td
 let lead = 1e9*(swa + (swb - swa)*(swb lt swa) - sp1a - (sp1b - sp1a)*(sp1b gt sp1a))
 echo "sample_lead_ns = $&lead"
 
-* input switches and VCM switches never closed together, cycles 16 to 18
-let td = 10e-9 + 16.25*period
+* input switches and VCM switches never closed together, cycles 12 to 14
+let td = 10e-9 + 12.25*period
 meas tran nio1 when v(xi1.xn.in)=low fall=1 td=$&td
 meas tran nio2 when v(xi1.xn.inb)=high rise=1 td=$&td
 meas tran nci1 when v(xi1.xn.cm)=low rise=1 td=$&td
@@ -193,7 +193,7 @@ meas tran swi1 when v(xi1.xn.sw)=low rise=1 td=$&td
 meas tran swi2 when v(xi1.xn.swb)=high fall=1 td=$&td
 let gap = 1e9*(swi1 + (swi2 - swi1)*(swi2 lt swi1) - nco1 - (nco2 - nco1)*(nco2 gt nco1))
 echo "mux_gap_ns = $&gap"
-let td = 10e-9 + 17.25*period
+let td = 10e-9 + 13.25*period
 meas tran swo1 when v(xi1.xn.sw)=low fall=1 td=$&td
 meas tran swo2 when v(xi1.xn.swb)=high rise=1 td=$&td
 meas tran sci1 when v(xi1.xn.cm)=low rise=1 td=$&td
@@ -207,9 +207,9 @@ meas tran nii2 when v(xi1.xn.inb)=high fall=1 td=$&td
 let gap = 1e9*(nii1 + (nii2 - nii1)*(nii2 lt nii1) - sco1 - (sco2 - sco1)*(sco2 gt sco1))
 echo "mux_gap_ns = $&gap"
 
-* zero mode: input switches held open and VCM switches closed, cycle 10
-let wstart = 10e-9 + 10*period
-let wend = 10e-9 + 11*period
+* zero mode: input switches held open and VCM switches closed, cycle 6
+let wstart = 10e-9 + 6*period
+let wend = 10e-9 + 7*period
 meas tran zin max v(xi1.xn.in) from=$&wstart to=$&wend
 meas tran zinb min v(xi1.xn.inb) from=$&wstart to=$&wend
 meas tran zsw max v(xi1.xn.sw) from=$&wstart to=$&wend

@@ -7,6 +7,8 @@ first integrator settling after a full-scale step
 * Even from the common modes below, 10 and 16 warm periods left the kick
 * depth at ss_cold 24 and 12 mV short of its settled value.
 .param tstep={10n + warm*period}
+* The control section takes its times from tstep, so a copy may set warm apart.
+.csparam tstep={tstep}
 
 * supplies and references behind their source impedance
 Vdd vdds 0 {vdd}
@@ -60,14 +62,16 @@ XI2 int1p int1n int2p int2n hi hi hi hi lo lo lo lo vcmi vcm vrefp vrefn
 .save v(int1p) v(int1n) v(p2) v(vdd) v(vcmi)
 .save v(xi1.xn.topp) v(xi1.xn.topn) v(xi1.sump) v(xi1.sumn)
 .control
-* stop 1100 ns into the stretched P2, which starts near 10019.7 ns
-tran 1n 11119.688n
+* stop 1100 ns into the stretched P2, which starts half a period after tstep
+let tstop = tstep + 1344.063n
+tran 1n $&tstop
 let vd = v(int1p) - v(int1n)
 meas tran vsup find v(vdd) at=1u
 let half = vsup/2
 
 * find the start of the stretched P2 and the settled value
-meas tran tp2 when v(p2)=half rise=1 td=9897.188n
+let td_step = tstep + 121.563n
+meas tran tp2 when v(p2)=half rise=1 td=$&td_step
 let tbefore = tp2 - 2n
 let tfinal = tp2 + 1000n
 meas tran v0 find vd at=$&tbefore
@@ -81,7 +85,8 @@ echo "step_v = $&stepv"
 echo "settle_time_ns = $&settle"
 
 * error left when a normal P2 would end, for the model
-meas tran p2_width trig v(p2) val=$&half rise=1 td=9417.188n targ v(p2) val=$&half fall=1 td=9417.188n
+let td_before = tstep - 358.437n
+meas tran p2_width trig v(p2) val=$&half rise=1 td=$&td_before targ v(p2) val=$&half fall=1 td=$&td_before
 let tend = tp2 + p2_width
 meas tran vend find vd at=$&tend
 let settle_error_ppm = 1e6*abs(vend - vf)/abs(stepv)

@@ -524,8 +524,8 @@ What is estimated and what is not checked
   its on-resistance would, so the model's kT/C term is taken from a
   resistive copy of the network.
 - The model's first-integrator settling error is the residue that the
-  ``settle`` bench leaves after a full-scale step, applied as a linear
-  error. Its second integrator's is still estimated from the ``stab2``
+  ``settle`` deck leaves after a full-scale step, from a copy with 8 warm
+  periods instead of the bench's 20, applied as a linear error. Its second integrator's is still estimated from the ``stab2``
   loop crossover, not from ``settle2`` or a transfer deck.
 - The model's integrators clip at their OTA's saturated output, and their
   pole error follows the OTA's gain at the present output, both read by

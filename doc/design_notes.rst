@@ -1283,6 +1283,90 @@ Options that did not shorten the runs
    ``offset``, ``offset_modes`` and ``settle`` at tt on commit 902ed85, and
    the grid in ``settle`` at every corner on commit 81a9477.
 
+Offset deck settled over 2 cycles and read over 4
+   Symptom: the 30 offset samples were still about 40 CPU-minutes of CI.
+   Fix: the drift is read over 4 cycles after 2 of settling, so each
+   sample runs 9.3 cycles instead of 13.3. Samples 1 to 6 at tt read
+   -1.29532, -1.52649, +1.06343, -0.19349, +0.26486 and -0.01288 mV
+   against -1.29446, -1.52522, +1.06389, -0.18845, +0.27279 and
+   -0.01286 mV with 4 cycles to settle and 8 read, at most 8 uV apart
+   (sample 5), and |mean| + 3 sigma of the six read 3.212 mV both ways. A
+   sample took 40 to 44 s on an idle machine. With 4 cycles to settle and 4
+   read the six moved by at most 4 uV and took 62 to 68 s. Runs:
+   ``offset`` with ``--samples 6`` at tt, both short decks, on commit
+   e0ca5aa, against its ``.ci/run`` figures of commit e2b2879.
+
+Model's settle copy with 8 warm periods
+   Symptom: the model bench's copy of ``settle`` took 257 to 282 CPU
+   seconds a corner, over half of the bench, and the DAC2 fault reruns it.
+   The model reads only the settling error at the end of a normal P2 and
+   the P2 width from it. Fix: ``settle`` takes its control times from
+   ``tstep`` through ``.csparam``, so that a copy may set ``warm`` apart,
+   and the model bench sets 8 warm periods. With 20 the parametrised deck
+   reads every figure of the ``.ci/run`` of commit e2b2879 at tt. With 8
+   the settling error read 0.592 against 0.592 ppm at tt and 1.19 against
+   0.20 ppm at ss_cold, the P2 width moved by at most 0.001 ns, and the
+   copy took 109 s against 220 s at tt. The kick depth moved by 1.2 mV at
+   tt and 5.8 mV at ss_cold, so the ``settle`` bench keeps 20. Holding the
+   first integrator's summing nodes at VCMI through the operating point
+   by switches that open at 1 ns did not shorten the warm-up: with 8
+   periods the kick depth at ss_cold then read -87.9 mV against -95.2 mV
+   with 20, so the slow part is not those nodes' common mode, and the
+   switches were not kept. The model bench at ss_cold then took 8.7
+   CPU-minutes alone on the machine against 12.3 in CI. Its SNDR read
+   90.49 against 90.60 dB, while the constant-gain record, the SFDRs and
+   the swings moved by at most 0.02 dB and 0.004 V. A settling error of
+   1.2 ppm of the step is far too small to raise the noise, so the 0.11 dB
+   is most likely another quantization-noise record; no run with the old
+   settling error forced in was made to show it. Runs: ``settle`` at tt and ss_cold with both warm-ups, at every
+   corner with the switches, and the model bench at ss_cold, on commit
+   e0ca5aa.
+
+Three-mode offset deck four cycles earlier
+   Symptom: ``offset_modes`` took 6.7 to 7.4 minutes a corner in the
+   ``.ci/run`` of commit e2b2879, and ran 6 of its 23 cycles before its
+   first pair. Fix:
+   every mode change, input step, code change and read moves 4 cycles
+   earlier, which keeps the zero pairs in even cycles and the swap pairs in
+   odd ones, so the deck stops after 19 cycles instead of 23. The nominal
+   circuit is symmetric but for the drawn array's extracted capacitances,
+   so the common modes' settling barely reaches the difference, and the
+   pairs cancel a drift common to both of their cycles. The zero and
+   swap offsets read -0.002 and -0.105 uV at tt against -0.007 and
+   +0.045 uV, and +0.125 and -2.13 uV at ss_cold against +0.117 and
+   -1.55 uV, +0.013 and +1.05 uV at ss_hot against +0.012 and +0.73 uV,
+   and +0.010 and +0.33 uV at ff_cold against +0.012 and +0.10 uV, all
+   within the 20 uV of their rows. The drift at -0.5 V at
+   ss_cold moved from -372.6 to -379.9 uV a cycle, and the swap cycles'
+   drift by as much, so the swap offset moved by 0.58 uV. The sampling lead
+   and the multiplexer gaps moved by at most 0.002 ns, and the zero-mode
+   gate error by at most 0.05 points (1.83% to 1.78% at ss_cold). The deck
+   took 254 to 320 s a corner with at most four runs on the machine.
+   Runs: ``offset_modes`` at every corner on commit e0ca5aa, against the
+   ``.ci/run`` figures of commit e2b2879.
+
+Second integrator's settling error against the maximum step
+   ``settle2`` at tt read 159.4 ppm with its 1 ns maximum step, 173.9 ppm
+   with 2 ns and 134.5 ppm with 5 ns, and the error at the end of P1 141.6,
+   156.7 and 118.0 ppm. A larger step would have saved 40% of the deck, but
+   its figure is not converged in the step either, so it keeps 1 ns. The
+   error is far inside the row's 1000 ppm; the figure that the model needs
+   from the second integrator waits for the transfer decks at a converged
+   tolerance (``model-settling2`` in ``signoff/pending``). Runs: ``settle2``
+   at tt with 2 and 5 ns on commit e0ca5aa, against its ``.ci/run``
+   figures of commit e2b2879.
+
+Configurations side by side, nine slots
+   Symptom: in the ``.ci/run`` of commit e2b2879 the drawn array's
+   configuration ran 1.1 minutes before the models configuration, and the
+   four corners of the loop held four of the eight slots of ``signoff
+   run`` for their twelve niced runs, so the other benches ran four at a
+   time and the three-mode offset runs ended the rows, after the loop.
+   Fix: ``.ci/run`` starts both configurations at once, each with
+   ``-j 9``. The other benches get five slots at full priority, and the
+   loop's runs take the cores that they leave and all eight after them.
+   Run: the ``.ci/run`` below.
+
 Whole CI run
    The table gives each bench's analysis time a corner in the ``.ci/run``
    of commit e2b2879, in minutes, as ``.ci/run`` prints it (the model bench's

@@ -82,6 +82,12 @@ DECKS = {
 }
 KLU_DECKS = ("stab1", "stab2", "settle")
 
+# Parameters that the model's copies set apart from their benches
+# The model reads only the settling error and the P2 width from settle, which
+# 8 warm periods give within 1 ppm and 0.01 ns of the bench's 20 at tt and
+# ss_cold, in half the time. The kick depth, which needs 20, is the bench's.
+DECK_PARAMS = {"settle": {"warm": "8"}}
+
 # Decks run longest first, three at a time on an idle machine
 # The fault reruns this bench alone after every row, when the cores are idle.
 # Among the rows the cores are busy, and parallel decks would only crowd them.
@@ -112,9 +118,20 @@ def environment(name):
     return value
 
 
-def compose(deck, header, netlist, target, sparse=True):
+def set_params(text, params):
+    # Give each named .param of the deck a new value, once
+    for name, value in params.items():
+        pattern = rf"^(\.param\b.*\s{name}=)(\S+)"
+        text, count = re.subn(pattern, lambda match: match[1] + value, text, flags=re.M | re.I)
+        if count != 1:
+            raise BenchError(f"the deck sets {name} {count} times, not once")
+    return text
+
+
+def compose(deck, header, netlist, target, sparse=True, params=None):
     with open(deck) as handle:
         text = handle.read()
+    text = set_params(text, params or {})
     try:
         text = spice_deck.compose(text, header, netlist, sparse)
     except spice_deck.ComposeError as error:
@@ -151,7 +168,7 @@ def parent_caps_deck(target):
 def run_deck(name, deck, folder, header, netlist):
     path = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
-    compose(deck, header, netlist, path, sparse=name not in KLU_DECKS)
+    compose(deck, header, netlist, path, sparse=name not in KLU_DECKS, params=DECK_PARAMS.get(name))
     progress(f"running {name}")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,

@@ -103,6 +103,30 @@ def test_compose_keeps_the_configured_solver_when_asked(tmp_path):
     assert lines[lines.index(".control") + 1] == "set num_threads=1"
 
 
+def test_set_params_changes_one_parameter():
+    text = "title\n.param period=488.28125n warm=20\n.param tstep={10n + warm*period}\n"
+    changed = model_bench.set_params(text, {"warm": "8"})
+    assert ".param period=488.28125n warm=8\n" in changed
+    assert ".param tstep={10n + warm*period}" in changed
+
+
+def test_set_params_refuses_a_missing_parameter():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.set_params("title\n.param period=1u\n", {"warm": "8"})
+
+
+def test_set_params_refuses_a_parameter_set_twice():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.set_params("title\n.param warm=20\n.param x=1 warm=20\n", {"warm": "8"})
+
+
+def test_settle_copy_sets_a_parameter_of_the_settle_deck():
+    with open(ROOT / model_bench.DECKS["settle"]) as handle:
+        text = handle.read()
+    changed = model_bench.set_params(text, model_bench.DECK_PARAMS["settle"])
+    assert "warm=8" in changed and "warm=20" not in changed
+
+
 def test_klu_decks_are_decks_of_the_bench():
     assert set(model_bench.KLU_DECKS) <= set(model_bench.DECKS)
     assert not {"flash", "caps", "noise", "ktc"} & set(model_bench.KLU_DECKS)

@@ -53,7 +53,7 @@ The array is drawn by `layout/dac_array.py` with klayout.db: 32 active units of 
 
 The picture is drawn from the GDS by `make plot` (`layout/plot_dac_array.py`).
 
-The model under `model/` is SystemVerilog compiled with Verilator, one module a block: the integrators with the pole error of their OTA's loop gain and the first integrator's settling error, the DACs as sums of element capacitances, the flash as the measured thresholds, the model's own encoder (written apart from `rtl/`, with a thermometer mode) and the input with its noise. The `model` bench runs `stab1`, `stab2`, `settle`, `flash_thresholds`, `dac_caps`, `ota_noise`, `ktc_noise`, `ota_swing` and a deck of the integrators' capacitors at the corner, one at a time while the other benches keep the cores busy and three at a time when three cores are idle, then the model. The stability and settling decks keep the configuration's KLU solver, as on their own rows, and the others take the sparse solver, because KLU breaks .noise and slows the flash. Noise is an estimate from .noise runs, because ngspice has no periodic noise analysis, and the bench fails if its .noise run of the Cs1 network misses 2kT/Cs1 by more than 5%. The model bench took 9.6 to 12.3 minutes of CPU time a corner in CI.
+The model under `model/` is SystemVerilog compiled with Verilator, one module a block: the integrators with the pole error of their OTA's loop gain and the first integrator's settling error, the DACs as sums of element capacitances, the flash as the measured thresholds, the model's own encoder (written apart from `rtl/`, with a thermometer mode) and the input with its noise. The `model` bench runs `stab1`, `stab2`, `settle` (with 8 warm periods instead of 20, since it reads only the settling error and the P2 width), `flash_thresholds`, `dac_caps`, `ota_noise`, `ktc_noise`, `ota_swing` and a deck of the integrators' capacitors at the corner, one at a time while the other benches keep the cores busy and three at a time when three cores are idle, then the model. The stability and settling decks keep the configuration's KLU solver, as on their own rows, and the others take the sparse solver, because KLU breaks .noise and slows the flash. Noise is an estimate from .noise runs, because ngspice has no periodic noise analysis, and the bench fails if its .noise run of the Cs1 network misses 2kT/Cs1 by more than 5%. The model bench took 9.6 to 12.3 minutes of CPU time a corner in CI.
 
 ![Model output spectrum](doc/model_spectrum.png)
 
