@@ -197,7 +197,7 @@ every mode, apart from the input switches' own charge and leakage, which
 Performance
 -----------
 
-Every figure below comes from the ``.ci/run`` of commit e2b2879 in a clean
+Every figure below comes from the ``.ci/run`` of commit 94c1d8c in a clean
 clone. Transistor rows simulate the schematic of every block, with
 estimated wire loads, and the DAC unit array drawn and its capacitance
 extracted. The stability rows judge each integrator's own network as its
@@ -298,10 +298,10 @@ capacitors high), ss_hot (1.62 V, 85 °C, high) and ff_cold (1.98 V,
      - schematic, ``settle2``
    * - Offset in zero / swap mode against normal mode (uV)
      - within 20, the project's own
-     - -0.01 / 0.05
-     - 0.12 / -1.55
-     - 0.01 / 0.73
-     - 0.01 / 0.10
+     - 0.00 / -0.10
+     - 0.13 / -2.13
+     - 0.01 / 1.05
+     - 0.01 / 0.33
      - schematic, array extracted, ``offset_modes``
    * - VREFP / VREFN current, largest deviation of the three step averages (%)
      - at most 1, the project's own
@@ -327,23 +327,23 @@ capacitors high), ss_hot (1.62 V, 85 °C, high) and ff_cold (1.98 V,
    * - SNDR, -2 dBFS at 1031.25 Hz, 8 kHz band (dB)
      - at least 80
      - 88.85
-     - 90.60
+     - 90.49
      - 88.19
-     - 89.71
+     - 89.79
      - model
    * - SFDR, worst of 20 seeds of 1% (3 sigma) element mismatch (dB)
      - at least 85
      - 103.15
-     - 103.88
+     - 103.89
      - 98.72
      - 103.69
      - model
    * - SFDR with a thermometer encoder, same seeds (dB)
      - stretch, at least 85
      - 58.09
-     - 58.12
+     - 58.10
      - 58.11
-     - 58.20
+     - 58.19
      - model
    * - Largest stable sine, integrators within 20 dB of their OTA's mid-range gain (dBFS)
      - at least -1.0, the project's own

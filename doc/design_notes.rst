@@ -255,7 +255,7 @@ Late common mode of the second integrator past the start-up window
    left 1130 ppm at ss_hot.
 
    The table gives the steady common-mode error and ripple of both
-   integrators in the ``.ci/run`` of commit e2b2879, against the 20 mV
+   integrators in the ``.ci/run`` of commit 94c1d8c, against the 20 mV
    window of the start-up row. ``startup`` reads them late in each phase
    over the last 8 of its 114 cycles, with the loop converting 0 V.
    ``settle2`` reads them at the same instants over the 8 cycles before
@@ -704,7 +704,7 @@ as seeded samples (noise seed 2612, 2613 for the step run) and printed as
 its in-band power at the modulator input.
 
 The table gives what the model bench took from the decks and what the
-model gave, in the ``.ci/run`` of commit e2b2879.
+model gave, in the ``.ci/run`` of commit 94c1d8c.
 
 .. list-table::
    :header-rows: 1
@@ -731,9 +731,9 @@ model gave, in the ``.ci/run`` of commit e2b2879.
      - 80, 454
    * - first integrator settling error (ppm)
      - 0.6
-     - 0.2
+     - 1.2
      - 2.6
-     - 0.6
+     - 0.8
    * - c1, c2
      - 0.2535, 1.998
      - 0.2531, 1.998
@@ -761,17 +761,17 @@ model gave, in the ``.ci/run`` of commit e2b2879.
      - -3.0
    * - SNDR (dB)
      - 88.85
-     - 90.60
+     - 90.49
      - 88.19
-     - 89.71
+     - 89.79
    * - SFDR, worst of 20 mismatch seeds, tree / thermometer (dB)
      - 103.15 / 58.09
-     - 103.88 / 58.12
+     - 103.89 / 58.10
      - 98.72 / 58.11
-     - 103.69 / 58.20
+     - 103.69 / 58.19
    * - largest swing, first / second integrator (V)
      - 0.46 / 0.58
-     - 0.46 / 0.58
+     - 0.46 / 0.59
      - 0.46 / 0.58
      - 0.46 / 0.58
 
@@ -1308,42 +1308,42 @@ Model's settle copy with 8 warm periods
    0.20 ppm at ss_cold, the P2 width moved by at most 0.001 ns, and the
    copy took 109 s against 220 s at tt. The kick depth moved by 1.2 mV at
    tt and 5.8 mV at ss_cold, so the ``settle`` bench keeps 20. Holding the
-   first integrator's summing nodes at VCMI through the operating point
-   by switches that open at 1 ns did not shorten the warm-up: with 8
-   periods the kick depth at ss_cold then read -87.9 mV against -95.2 mV
-   with 20, so the slow part is not those nodes' common mode, and the
-   switches were not kept. The model bench at ss_cold then took 8.7
-   CPU-minutes alone on the machine against 12.3 in CI. Its SNDR read
-   90.49 against 90.60 dB, while the constant-gain record, the SFDRs and
-   the swings moved by at most 0.02 dB and 0.004 V. A settling error of
-   1.2 ppm of the step is far too small to raise the noise, so the 0.11 dB
-   is most likely another quantization-noise record; no run with the old
-   settling error forced in was made to show it. Runs: ``settle`` at tt and ss_cold with both warm-ups, at every
-   corner with the switches, and the model bench at ss_cold, on commit
-   e0ca5aa.
+   first integrator's summing nodes at VCMI through the operating point by
+   switches that open at 1 ns did not shorten the warm-up: with 8 periods
+   the kick depth at ss_cold then read -87.9 mV against -95.2 mV with 20,
+   so the slow part is not those nodes' common mode, and the switches were
+   not kept. The model bench at ss_cold then took 8.7 CPU-minutes alone on
+   the machine, and 9.7 in the ``.ci/run`` of commit 94c1d8c against 12.3
+   in that of commit e2b2879. Its SNDR read 90.49 against 90.60 dB, while
+   the constant-gain record, the SFDRs and the swings moved by at most 0.02
+   dB and 0.004 V. A settling error of 1.2 ppm of the step is far too small
+   to raise the noise, so the 0.11 dB is most likely another
+   quantization-noise record; no run with the old settling error forced in
+   was made to show it. Runs: ``settle`` at tt and ss_cold with both
+   warm-ups, at every corner with the switches, and the model bench at
+   ss_cold, on commit e0ca5aa.
 
 Three-mode offset deck four cycles earlier
    Symptom: ``offset_modes`` took 6.7 to 7.4 minutes a corner in the
    ``.ci/run`` of commit e2b2879, and ran 6 of its 23 cycles before its
-   first pair. Fix:
-   every mode change, input step, code change and read moves 4 cycles
-   earlier, which keeps the zero pairs in even cycles and the swap pairs in
-   odd ones, so the deck stops after 19 cycles instead of 23. The nominal
-   circuit is symmetric but for the drawn array's extracted capacitances,
-   so the common modes' settling barely reaches the difference, and the
-   pairs cancel a drift common to both of their cycles. The zero and
-   swap offsets read -0.002 and -0.105 uV at tt against -0.007 and
-   +0.045 uV, and +0.125 and -2.13 uV at ss_cold against +0.117 and
-   -1.55 uV, +0.013 and +1.05 uV at ss_hot against +0.012 and +0.73 uV,
-   and +0.010 and +0.33 uV at ff_cold against +0.012 and +0.10 uV, all
-   within the 20 uV of their rows. The drift at -0.5 V at
-   ss_cold moved from -372.6 to -379.9 uV a cycle, and the swap cycles'
-   drift by as much, so the swap offset moved by 0.58 uV. The sampling lead
-   and the multiplexer gaps moved by at most 0.002 ns, and the zero-mode
-   gate error by at most 0.05 points (1.83% to 1.78% at ss_cold). The deck
-   took 254 to 320 s a corner with at most four runs on the machine.
-   Runs: ``offset_modes`` at every corner on commit e0ca5aa, against the
-   ``.ci/run`` figures of commit e2b2879.
+   first pair. Fix: every mode change, input step, code change and read
+   moves 4 cycles earlier, which keeps the zero pairs in even cycles and
+   the swap pairs in odd ones, so the deck stops after 19 cycles instead of
+   23. The nominal circuit is symmetric but for the drawn array's extracted
+   capacitances, so the common modes' settling barely reaches the
+   difference, and the pairs cancel a drift common to both of their cycles.
+   The zero and swap offsets read -0.002 and -0.105 uV at tt against -0.007
+   and +0.045 uV, and +0.125 and -2.13 uV at ss_cold against +0.117 and
+   -1.55 uV, +0.013 and +1.05 uV at ss_hot against +0.012 and +0.73 uV, and
+   +0.010 and +0.33 uV at ff_cold against +0.012 and +0.10 uV, all within
+   the 20 uV of their rows. The drift at -0.5 V at ss_cold moved from
+   -372.6 to -379.9 uV a cycle, and the swap cycles' drift by as much, so
+   the swap offset moved by 0.58 uV. The sampling lead and the multiplexer
+   gaps moved by at most 0.002 ns, and the zero-mode gate error by at most
+   0.05 points (1.83% to 1.78% at ss_cold). The deck took 254 to 320 s a
+   corner with at most four runs on the machine. Runs: ``offset_modes`` at
+   every corner on commit e0ca5aa, against the ``.ci/run`` figures of
+   commit e2b2879.
 
 Second integrator's settling error against the maximum step
    ``settle2`` at tt read 159.4 ppm with its 1 ns maximum step, 173.9 ppm
@@ -1365,11 +1365,13 @@ Configurations side by side, nine slots
    Fix: ``.ci/run`` starts both configurations at once, each with
    ``-j 9``. The other benches get five slots at full priority, and the
    loop's runs take the cores that they leave and all eight after them.
-   Run: the ``.ci/run`` below.
+   In the ``.ci/run`` of commit 94c1d8c the other benches were done 40
+   minutes into the rows and the loop 49.1 minutes into them. Run: that
+   ``.ci/run``, below.
 
 Whole CI run
    The table gives each bench's analysis time a corner in the ``.ci/run``
-   of commit e2b2879, in minutes, as ``.ci/run`` prints it (the model bench's
+   of commit 94c1d8c, in minutes, as ``.ci/run`` prints it (the model bench's
    wall time, because it runs its own decks, and the sum of the loop's three
    runs). Every run shares the eight cores with the others, and the loop's
    runs yield to them.
@@ -1385,82 +1387,82 @@ Whole CI run
         - Runs
         - Minutes in all
       * - loop
-        - 138.0
-        - 144.6
-        - 133.1
-        - 156.2
+        - 131.2
+        - 132.5
+        - 129.2
+        - 141.7
         - 4
-        - 571.9
+        - 534.6
       * - startup
-        - 11.2
-        - 11.4
-        - 10.6
-        - 14.2
-        - 4
-        - 47.4
-      * - offset_modes
-        - 7.2
-        - 7.4
-        - 6.7
-        - 6.9
-        - 4
-        - 28.2
-      * - settle2
-        - 7.1
-        - 7.0
-        - 7.0
-        - 8.2
-        - 4
-        - 29.3
-      * - model (wall)
-        - 10.9
-        - 12.6
+        - 10.5
         - 10.8
+        - 10.5
+        - 13.4
+        - 4
+        - 45.2
+      * - offset_modes
+        - 5.4
+        - 5.5
+        - 4.9
+        - 5.5
+        - 4
+        - 21.3
+      * - settle2
+        - 6.7
+        - 6.6
+        - 6.6
+        - 7.3
+        - 4
+        - 27.2
+      * - model (wall)
+        - 8.0
         - 9.8
+        - 8.3
+        - 7.2
         - 4
-        - 44.1
+        - 33.3
       * - settle
-        - 4.3
-        - 4.4
-        - 4.3
-        - 4.4
+        - 4.0
+        - 4.2
+        - 4.0
+        - 4.1
         - 4
-        - 17.4
+        - 16.3
       * - stab1
         - 0.3
-        - 0.7
+        - 0.8
         - 0.3
         - 0.3
         - 4
-        - 1.6
-      * - stab2
-        - 1.3
         - 1.7
-        - 1.1
+      * - stab2
+        - 1.2
+        - 1.4
+        - 1.0
         - 0.4
         - 4
-        - 4.5
+        - 4.0
       * - dac_caps
+        - 0.2
+        - 0.0
         - 0.3
         - 0.0
-        - 0.4
-        - 0.0
         - 4
-        - 0.7
+        - 0.5
       * - offset, tt
-        - 1.7 a sample at most
+        - 1.0 a sample at most
         -
         -
         -
         - 30
-        - 40.1
+        - 21.1
       * - encoder_flow
-        - 3.7
+        - 3.9
         -
         -
         -
         - 1
-        - 3.7
+        - 3.9
       * - encoder_tb
         - 0.4
         -
@@ -1476,51 +1478,53 @@ Whole CI run
         - 1
         - 0.0
       * - fault dac2_unit_width
-        - 5.2
+        - 3.2
         -
         -
         -
         - 1
-        - 5.2
+        - 3.2
       * - fault encoder_dither_stage
-        - 0.4
+        - 0.3
         -
         -
         -
         - 1
-        - 0.4
+        - 0.3
       * - fault ota_tail_width
-        - 4.4
+        - 3.6
         -
         -
         -
         - 1
-        - 4.4
+        - 3.6
       * - every run above
         -
         -
         -
         -
         -
-        - 799.3
+        - 716.7
 
-   CI took 62.8 minutes and 436.4 CPU-minutes, as ``.ci/run`` counts
-   them: under a minute for the build, 1.1 for the drawn array's configuration,
-   55.7 for the rows of the models configuration and 5.3 for its faults,
-   which start only after the last row. ``make test`` ran beside the
-   sign-off. The table's sum is not CPU time, because the loop's runs ran at
-   a lower priority and their analysis time includes the time they waited
-   for a core. The other benches' runs drained at full speed: the offset
-   samples were done 17 minutes into the run and ``startup`` started
-   after 19, against 34 in the run of commit 81a9477. The loop's runs then
-   ended last of the rows, at ff_cold 53.1 minutes after they started, past
-   half of the bench's 100 minutes, and ``offset_modes`` waited for their
-   slots. The model bench took 9.6 to 12.3 CPU-minutes a corner, past the
-   10 allowed at three corners, because it ran its decks one at a time
-   beside the busy cores and so read more of them. The 60 minutes allowed
-   are still missed, by 2.8 minutes. The machine was busy throughout, so
-   the run is bound by its CPU time (436 CPU-minutes over eight cores is
-   54.6 minutes) rather than by any one run. About half of that is the
-   transistor loop itself, 12 runs of 136 cycles and 4 start-up runs of
-   114 cycles at about 5 CPU seconds a cycle. Reaching 45 minutes needs
-   less CPU time in those runs, not another order of the runs.
+   CI took 53.8 minutes and 383.8 CPU-minutes, as ``.ci/run`` counts
+   them, against 62.8 and 436.4 in the run of commit e2b2879: under a
+   minute for the build, 49.1 for the rows of the models configuration
+   and 3.7 for its faults, which start only after the last row. The drawn
+   array's configuration (1.1 minutes) and ``make test`` ran beside the
+   models configuration. The table's sum is not CPU time, because the
+   loop's runs ran at a lower priority and their analysis time includes
+   the time they waited for a core. The other benches took five slots and
+   were done 40 minutes into the rows; the loop's twelve runs then had
+   the eight cores to themselves for the last 9 and ended last, at ff_cold 49.0
+   minutes after they started, just under half of the bench's 100. Every
+   other bench also stayed under half its limit, and the model bench took
+   7.2 to 9.7 CPU-minutes a corner. The saving came from the offset
+   samples (21.1 minutes of analysis in all against 40.1), the model's
+   settle copy, the three-mode offset deck and the faults (3.7 minutes
+   against 5.3). The run is still bound by its CPU time: 384 CPU-minutes
+   over eight cores is 48 minutes, and about half of it is the transistor
+   loop and start-up runs, 12 runs of 136 cycles and 4 of 114 at 5 to 6
+   CPU seconds a cycle. The 45 minutes aimed at need less CPU time in
+   those cycles, where the truncation-error control sets about 150 time
+   points a cycle at the clock edges and every looser option tried moved
+   a figure.

@@ -325,27 +325,29 @@ that the cells name.
      - A clean clone's CI took 132.6 minutes on a slower machine, and CI is
        stopped at 120.
      - Breaks landing
-     - The offset deck starts near its steady common modes and reads 8
-       cycles after 4, 13 cycles in all instead of 39, with the samples
-       checked within 0.4 uV of the 12-cycle reading. The model fault fails the
+     - The offset deck starts near its steady common modes and reads 4
+       cycles after 2, 9 cycles in all instead of 39, with six samples
+       within 8 uV of the reading over 8 cycles after 4. The model fault fails the
        project's row ``model_sndr_typical`` and the OTA fault the row
        ``settling_typical``, both at tt alone, so each reruns one bench.
        The settle deck starts from the same common modes and steps after
-       20 periods instead of 30. ``offset_modes`` reads its modes after 6
-       cycles and four pairs a mode. The model bench finds the flash
-       thresholds by a coarse ramp and one window a comparator, keeps KLU
-       for its stability and settling decks, and runs its decks three at a
-       time only on idle cores. The loop bench runs its three steps as
+       20 periods instead of 30, and the model's copy of it after 8.
+       ``offset_modes`` reads its modes after 2 cycles and four pairs a
+       mode. The model bench finds the flash thresholds by a coarse ramp
+       and one window a comparator, keeps KLU for its stability and
+       settling decks, and runs its decks three at a time only on idle
+       cores. The loop bench runs its three steps as
        three runs of 136 cycles at once, at a lower priority than the
        other benches' runs, and the start-up run ends after 114 cycles.
-       ``.ci/run`` runs ``make test`` beside the sign-off.
+       ``.ci/run`` runs ``make test`` and both configurations beside one
+       another, each sign-off with nine slots.
      - The run-time table in the design notes and the times that
-       ``.ci/run`` prints. CI took 62.8 minutes and 436.4
-       CPU-minutes in the ``.ci/run`` of commit e2b2879 (rows 55.7, faults
-       5.3), against 62.5 and 422 in that of commit 96c6baa and 65.2 and
-       442.6 in that of commit 81a9477, so the 60 minutes allowed are
-       still missed. The run is bound by its CPU time, about half of which
-       is the transistor loop and start-up runs.
+       ``.ci/run`` prints. CI took 53.8 minutes and 383.8
+       CPU-minutes in the ``.ci/run`` of commit 94c1d8c (rows 49.1, faults
+       3.7), within the 60 allowed, against 62.8 and 436.4 in that of
+       commit e2b2879 and 62.5 and 422 in that of commit 96c6baa. The 45
+       aimed at are not reached: the run is bound by its CPU time, about
+       half of which is the transistor loop and start-up runs.
    * - R29
      - The datasheet said that the transistor loop at tt converts +0.5 V at
        once after +1.2 V for 64 cycles, and no record gave that run.

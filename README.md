@@ -15,7 +15,7 @@ The two integrators are delaying and fully differential, with PMOS-input folded-
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit e2b2879 in a clean clone with an empty HOME, which took 62.8 minutes and 436 CPU-minutes on eight cores. `signoff run signoff/dac_array.toml` ended SIGNOFF PASS. `signoff run signoff/mira_gauge.toml` ended SIGNOFF OPEN, and the only rows that failed are the six of the decimation filter, which is not built yet. `signoff/pending` also keeps two items of the project's own open: the transistor loop's distortion, which the loop bench's tolerance cannot resolve, and the model's second-integrator settling error, which still comes from the `stab2` crossover. Transistor rows simulate the schematic (transistors with estimated wire loads, encoder in Verilator through d_cosim) with the DAC unit array drawn and its capacitance extracted. Model rows come from the real-number model, whose parameters the `model` bench takes from decks of the same netlists at the same corner. Logic rows come from Icarus and from the OpenROAD flow. The datasheet, `doc/datasheet.rst`, gives the same table with the pins, the operating conditions and the plots.
+Every figure below comes from the `.ci/run` of commit 94c1d8c in a clean clone with an empty HOME, which took 53.8 minutes and 384 CPU-minutes on eight cores. `signoff run signoff/dac_array.toml` ended SIGNOFF PASS. `signoff run signoff/mira_gauge.toml` ended SIGNOFF OPEN, and the only rows that failed are the six of the decimation filter, which is not built yet. `signoff/pending` also keeps two items of the project's own open: the transistor loop's distortion, which the loop bench's tolerance cannot resolve, and the model's second-integrator settling error, which still comes from the `stab2` crossover. Transistor rows simulate the schematic (transistors with estimated wire loads, encoder in Verilator through d_cosim) with the DAC unit array drawn and its capacitance extracted. Model rows come from the real-number model, whose parameters the `model` bench takes from decks of the same netlists at the same corner. Logic rows come from Icarus and from the OpenROAD flow. The datasheet, `doc/datasheet.rst`, gives the same table with the pins, the operating conditions and the plots.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -30,13 +30,13 @@ Every figure below comes from the `.ci/run` of commit e2b2879 in a clean clone w
 | OTA1 phase margin, differential / common mode, worse phase (deg) | 60 / 45 | 69.3 / 75.8 | 65.6 / 85.4 | 69.6 / 75.9 | 66.8 / 76.5 |
 | OTA2 phase margin, differential / common mode, worse phase (deg) | 60 / 45 | 89.5 / 71.4 | 91.4 / 73.5 | 91.4 / 71.1 | 87.9 / 71.8 |
 | Second-integrator settling error at the flash's latch after a 1 V step (ppm) | at most 1000, the project's own | 159 | 140 | 108 | 180 |
-| Offset in zero / swap mode against normal mode (uV) | within 20, the project's own | -0.01 / 0.05 | 0.12 / -1.55 | 0.01 / 0.73 | 0.01 / 0.10 |
+| Offset in zero / swap mode against normal mode (uV) | within 20, the project's own | 0.00 / -0.10 | 0.13 / -2.13 | 0.01 / 1.05 | 0.01 / 0.33 |
 | VREFP / VREFN current, largest deviation of the three step averages (%) | at most 1, the project's own | 0.05 / 0.06 | 0.02 / 0.07 | 0.03 / 0.08 | 0.01 / 0.04 |
 | Start-up to both common modes within 20 mV (us) | at most 50 | 13.6 | 17.9 | 13.1 | 13.1 |
 | Largest DAC unit deviation from the array mean (%) | at most 0.3 | 0.020 | 0.018 | 0.018 | 0.023 |
-| SNDR, -2 dBFS at 1031.25 Hz, 8 kHz band (dB) | at least 80 | 88.85 | 90.60 | 88.19 | 89.71 |
-| SFDR, worst of 20 seeds of 1% (3 sigma) element mismatch (dB) | at least 85 | 103.15 | 103.88 | 98.72 | 103.69 |
-| SFDR with a thermometer encoder, same seeds (dB) | stretch, at least 85 | 58.09 | 58.12 | 58.11 | 58.20 |
+| SNDR, -2 dBFS at 1031.25 Hz, 8 kHz band (dB) | at least 80 | 88.85 | 90.49 | 88.19 | 89.79 |
+| SFDR, worst of 20 seeds of 1% (3 sigma) element mismatch (dB) | at least 85 | 103.15 | 103.89 | 98.72 | 103.69 |
+| SFDR with a thermometer encoder, same seeds (dB) | stretch, at least 85 | 58.09 | 58.10 | 58.11 | 58.19 |
 | Largest stable sine, integrators within 20 dB of their OTA's mid-range gain (dBFS) | at least -1.0, the project's own | -0.2 | -0.2 | -0.4 | -0.2 |
 | Recovery after +1.2 V for 64 cycles, to a sinc² mean within 10 mV of +0.5 V (cycles) | at most 64, the project's own | 0 | 0 | 0 | 0 |
 | Step means, -0.5 / 0 / +0.5 V (mV) | agree with the transistors within 5 | -499.88 / 0.00 / 499.88 |  |  |  |
@@ -53,34 +53,34 @@ The array is drawn by `layout/dac_array.py` with klayout.db: 32 active units of 
 
 The picture is drawn from the GDS by `make plot` (`layout/plot_dac_array.py`).
 
-The model under `model/` is SystemVerilog compiled with Verilator, one module a block: the integrators with the pole error of their OTA's loop gain and the first integrator's settling error, the DACs as sums of element capacitances, the flash as the measured thresholds, the model's own encoder (written apart from `rtl/`, with a thermometer mode) and the input with its noise. The `model` bench runs `stab1`, `stab2`, `settle` (with 8 warm periods instead of 20, since it reads only the settling error and the P2 width), `flash_thresholds`, `dac_caps`, `ota_noise`, `ktc_noise`, `ota_swing` and a deck of the integrators' capacitors at the corner, one at a time while the other benches keep the cores busy and three at a time when three cores are idle, then the model. The stability and settling decks keep the configuration's KLU solver, as on their own rows, and the others take the sparse solver, because KLU breaks .noise and slows the flash. Noise is an estimate from .noise runs, because ngspice has no periodic noise analysis, and the bench fails if its .noise run of the Cs1 network misses 2kT/Cs1 by more than 5%. The model bench took 9.6 to 12.3 minutes of CPU time a corner in CI.
+The model under `model/` is SystemVerilog compiled with Verilator, one module a block: the integrators with the pole error of their OTA's loop gain and the first integrator's settling error, the DACs as sums of element capacitances, the flash as the measured thresholds, the model's own encoder (written apart from `rtl/`, with a thermometer mode) and the input with its noise. The `model` bench runs `stab1`, `stab2`, `settle` (with 8 warm periods instead of 20, since it reads only the settling error and the P2 width), `flash_thresholds`, `dac_caps`, `ota_noise`, `ktc_noise`, `ota_swing` and a deck of the integrators' capacitors at the corner, one at a time while the other benches keep the cores busy and three at a time when three cores are idle, then the model. The stability and settling decks keep the configuration's KLU solver, as on their own rows, and the others take the sparse solver, because KLU breaks .noise and slows the flash. Noise is an estimate from .noise runs, because ngspice has no periodic noise analysis, and the bench fails if its .noise run of the Cs1 network misses 2kT/Cs1 by more than 5%. The model bench took 7.2 to 9.7 minutes of CPU time a corner in CI.
 
 ![Model output spectrum](doc/model_spectrum.png)
 
 The plot shows the model's output at ss_hot, the corner with the lowest SNDR, for the mismatch seed on which the thermometer encoder does worst. `make plots` redraws it and the transistor loop's codes (`doc/loop_codes.png`) from a sign-off run's folders.
 
-The planted faults are all caught: an OTA1 tail drawn at half width settles in 244 ns at tt, which fails the project's row `settling_typical` (the settling row's 200 ns at tt alone, so that the fault reruns one settle run), a DAC2 unit drawn 2.80 um wide drops the model's SNDR at tt to 75.02 dB, which fails the project's row `model_sndr_typical` (the fault is judged at tt alone, so that it reruns one model bench), a layer of the encoder taking the wrong dither bit gives 47,932 differing cycles, and a DAC1 unit drawn 11.30 um wide fails LVS of the array.
+The planted faults are all caught: an OTA1 tail drawn at half width settles in 244 ns at tt, which fails the project's row `settling_typical` (the settling row's 200 ns at tt alone, so that the fault reruns one settle run), a DAC2 unit drawn 2.80 um wide drops the model's SNDR at tt to 74.96 dB, which fails the project's row `model_sndr_typical` (the fault is judged at tt alone, so that it reruns one model bench), a layer of the encoder taking the wrong dither bit gives 47,932 differing cycles, and a DAC1 unit drawn 11.30 um wide fails LVS of the array.
 
 
 Design benches that gate nothing print the figures behind the review table in `doc/design_review.rst`: `tgate` (on-resistance of each switch size), `clkgen` (phase edges, non-overlap and the time from ENC_CLK to P2D), `ota_op` (OTA margins, gain and the settling case in isolation), `ota_noise` (OTA1's in-band input-referred noise, a .noise estimate), `flash` (every threshold and the decision time), `flash_thresholds` (thresholds alone from a coarse ramp and a fine window a comparator, also for mismatch samples) and `encoder_cosim` (the encoder through d_cosim). Run them with `make corners BENCH=NAME`. The model bench runs `ota_noise` and `flash_thresholds` as two of its decks, together with `bench/ktc_noise.sp`, the known answer of its noise analysis. The design notes record the crossed corners, the whole loop with mismatch and the flash threshold spread.
 
 ### Simulation time
 
-ngspice's analysis time of each run in the same CI run is given below in minutes, with the model bench's wall time (it runs its own decks). The loop's figure is the sum of its three runs, which run together at a lower priority than the other benches' runs, so each takes the cores that the rest leave and its time includes the time it waited for one. The models configuration took 55.6 minutes for its rows and 5.3 for its three faults, which run after the rows, and the whole `.ci/run` took 62.8 minutes, over the 60 allowed, with 436 CPU-minutes. The design notes add each fault's reruns and explain why the run is bound by its CPU time.
+ngspice's analysis time of each run in the same CI run is given below in minutes, with the model bench's wall time (it runs its own decks). The loop's figure is the sum of its three runs, which run together at a lower priority than the other benches' runs, so each takes the cores that the rest leave and its time includes the time it waited for one. Both configurations run at once, each `signoff run` with nine slots. The models configuration took 49.1 minutes for its rows and 3.7 for its three faults, which run after the rows, and the whole `.ci/run` took 53.8 minutes, within the 60 allowed, with 384 CPU-minutes. The design notes add each fault's reruns and explain why the run is bound by its CPU time.
 
 | bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| loop | 138.0 | 144.6 | 133.1 | 156.2 |
-| startup | 11.2 | 11.4 | 10.6 | 14.2 |
-| offset_modes | 7.2 | 7.4 | 6.7 | 6.9 |
-| settle2 | 7.1 | 7.0 | 7.0 | 8.2 |
-| model | 10.9 | 12.6 | 10.8 | 9.8 |
-| settle | 4.3 | 4.4 | 4.3 | 4.4 |
-| stab1 | 0.3 | 0.7 | 0.3 | 0.3 |
-| stab2 | 1.3 | 1.7 | 1.1 | 0.4 |
-| dac_caps | 0.3 | 0.0 | 0.4 | 0.0 |
-| offset, 30 samples at tt | 40.1 in all, 1.7 at most |  |  |  |
-| encoder_flow | 3.7 |  |  |  |
+| loop | 131.2 | 132.5 | 129.2 | 141.7 |
+| startup | 10.5 | 10.8 | 10.5 | 13.4 |
+| offset_modes | 5.4 | 5.5 | 4.9 | 5.5 |
+| settle2 | 6.7 | 6.6 | 6.6 | 7.3 |
+| model | 8.0 | 9.8 | 8.3 | 7.2 |
+| settle | 4.0 | 4.2 | 4.0 | 4.1 |
+| stab1 | 0.3 | 0.8 | 0.3 | 0.3 |
+| stab2 | 1.2 | 1.4 | 1.0 | 0.4 |
+| dac_caps | 0.2 | 0.0 | 0.3 | 0.0 |
+| offset, 30 samples at tt | 21.1 in all, 1.0 at most |  |  |  |
+| encoder_flow | 3.9 |  |  |  |
 | encoder_tb | 0.4 |  |  |  |
 | encoder_reset | 0.0 |  |  |  |
 
