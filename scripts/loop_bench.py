@@ -6,7 +6,6 @@ import concurrent.futures
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -31,8 +30,6 @@ CYCLES = FIRST + loop_post.WINDOW
 SEL_FROM = 4
 NICENESS = 10
 WINDOW_FIGURES = ("window_power_uw", "vrefp_window_ua", "vrefn_window_ua")
-ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                        r"unable to open|no such command|undefined parameter", re.I)
 FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 ANALYSIS_LINE = re.compile(r"Total analysis time \(seconds\) = (\S+)")
 
@@ -67,17 +64,10 @@ def run_deck(folder):
     # The runs yield to the other benches' single runs, which signoff counts as
     # one core each, so that those drain at full speed and the loop takes the
     # cores they leave.
-    log = os.path.join(folder, "run.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["nice", "-n", str(NICENESS), "ngspice", "-b", "run.sp"], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    with open(log, errors="replace") as handle:
-        text = handle.read()
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{os.path.basename(folder)}: ngspice failed ({result.returncode}): "
-                         f"{' | '.join(errors[:3])}")
-    return text
+    try:
+        return spice_deck.run("run.sp", folder, os.path.join(folder, "run.log"), NICENESS)
+    except spice_deck.RunError as error:
+        raise BenchError(f"{os.path.basename(folder)}: {error}") from None
 
 
 def log_figures(text, where):

@@ -170,14 +170,10 @@ def run_deck(name, deck, folder, header, netlist):
     log = os.path.join(folder, f"{name}.log")
     compose(deck, header, netlist, path, sparse=name not in KLU_DECKS, params=DECK_PARAMS.get(name))
     progress(f"running {name}")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    with open(log, errors="replace") as handle:
-        text = handle.read()
-    errors = [line for line in text.splitlines() if re.match(r"\s*Error", line)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{name}: ngspice failed ({result.returncode}): {' '.join(errors[:3])}")
+    try:
+        text = spice_deck.run(path, folder, log)
+    except spice_deck.RunError as error:
+        raise BenchError(f"{name}: {error}") from None
 
     # Collect every printed figure, in order
     figures = {}

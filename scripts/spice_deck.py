@@ -3,9 +3,17 @@
 
 import os
 import re
+import subprocess
+
+ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                        r"unable to open|no such command|undefined parameter", re.I)
 
 
 class ComposeError(Exception):
+    pass
+
+
+class RunError(Exception):
     pass
 
 
@@ -28,3 +36,18 @@ def compose(text, header, netlist, sparse=True, root=None):
     if ".control" not in [line.strip().lower() for line in body]:
         raise ComposeError("has no .control section")
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
+def run(deck, folder, log, niceness=None):
+    # Run one deck in its folder, keep its log, and fail on a nonzero exit or an error line
+    command = ["ngspice", "-b", deck]
+    if niceness is not None:
+        command = ["nice", "-n", str(niceness)] + command
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    if result.returncode != 0 or errors:
+        raise RunError(f"ngspice failed ({result.returncode}): {' | '.join(errors[:3])}")
+    return text

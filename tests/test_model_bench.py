@@ -141,6 +141,38 @@ def test_compose_needs_a_control_section(tmp_path):
         model_bench.compose(str(deck), "header.spice", str(netlist), str(tmp_path / "out.sp"))
 
 
+def fake_ngspice(tmp_path, monkeypatch, output, code=0):
+    # A stand-in ngspice that prints the given lines and exits with the given code
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{output}\nEND\nexit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+def deck_run(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.control\nop\n.endc\n.end\n")
+    return model_bench.run_deck("caps", str(deck), str(tmp_path), "header.spice", str(netlist))
+
+
+def test_run_deck_collects_figures(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "cp1_ff = 96.5\ncp1_ff = 97.5\nnote = text")
+    assert deck_run(tmp_path) == {"cp1_ff": [96.5, 97.5]}
+
+
+@pytest.mark.parametrize("output, code", [("Error: no such vector cp1_ff", 0),
+                                          ("doAnalyses: TRAN:  Timestep too small; time = 1e-06", 0),
+                                          ("Warning: unable to open file", 0), ("cp1_ff = 96.5", 1)])
+def test_run_deck_fails_on_an_error_line_or_exit(tmp_path, monkeypatch, output, code):
+    fake_ngspice(tmp_path, monkeypatch, output, code)
+    with pytest.raises(model_bench.BenchError, match="caps: ngspice failed"):
+        deck_run(tmp_path)
+
+
 @pytest.mark.parametrize("load, workers", [(0.2, 3), (5.0, 3), (5.5, 1), (12.0, 1)])
 def test_decks_run_in_parallel_only_on_idle_cores(load, workers):
     assert model_bench.deck_workers(load, 8) == workers
