@@ -24,7 +24,7 @@ include layout/build.mk
 include model/build.mk
 
 # Run the encoder tests and benches in Icarus and the Python tests
-test: python encoder model encoder-test encoder-tb encoder-reset
+test: python encoder model encoder-test encoder-tb encoder-reset decimator-tb decimator-reset
 	$(PYTHON) -m pytest -q tests
 
 # Run the whole modulator at one corner
@@ -123,9 +123,10 @@ plots: python
 	$(PYTHON) scripts/plot_loop_codes.py doc/loop_codes.png $(PLOT_RUN)/loop/tt \
 		--title "Transistor loop output codes, tt"
 
-# Run the encoder through the OpenROAD flow into build/flow
+# Run the encoder and the decimator through the OpenROAD flow into build/flow
 flow:
-	flow/run.sh
+	flow/run.sh encoder
+	flow/run.sh decimator
 
 # Run the whole sign-off of both configurations
 signoff: all

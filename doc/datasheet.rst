@@ -194,6 +194,165 @@ side from the other input. The offset that the loop sees is the same in
 every mode, apart from the input switches' own charge and leakage, which
 ``offset_modes`` measures.
 
+Output words
+------------
+
+The decimation filter ``decimator`` in ``rtl/decimator.sv`` turns the codes
+into 24-bit words and removes the first integrator's offset, either by
+calibration or by chopping through the input multiplexer. You place it
+beside the encoder as standard cells, clocked by ENC_CLK. It is a sinc³
+filter of ratio R, built as a Hogenauer CIC of order 3: three integrators
+at 2.048 MHz and three combs at the word rate, in 40-bit two's complement,
+whose wrap-around is exact.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RATIO
+     - R
+     - Word rate
+     - -3 dB bandwidth
+   * - 0
+     - 128
+     - 16 kS/s
+     - 4.24 kHz
+   * - 1
+     - 256
+     - 8 kS/s
+     - 2.12 kHz
+   * - 2
+     - 512
+     - 4 kS/s
+     - 1.06 kHz
+   * - 3
+     - 1024
+     - 2 kS/s
+     - 530 Hz
+   * - 4
+     - 2048
+     - 1 kS/s
+     - 265 Hz
+   * - 5, 6, 7
+     - 4096
+     - 500 S/s
+     - 133 Hz
+
+The sinc³ response is -11.8 dB at half the word rate and does not reject
+what aliases there, so the modulator's whole 8 kHz band is in the codes and
+not in the words. Use the codes, with your own filter, where you need it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Width
+     - Description
+   * - ENC_CLK, RST_N
+     - input
+     - 1
+     - the encoder's clock and asynchronous reset, active low
+   * - CODE
+     - input
+     - 4
+     - the encoder's signed code, -4 to +4
+   * - RATIO
+     - input
+     - 3
+     - R = 2^(7 + RATIO), with 6 and 7 read as 5
+   * - CHOP
+     - input
+     - 1
+     - chopped mode while high
+   * - CALIBRATE
+     - input
+     - 1
+     - a rising edge starts a calibration
+   * - OFFSET_LOAD, OFFSET_IN
+     - input
+     - 1, 24
+     - a rising edge of OFFSET_LOAD stores OFFSET_IN, for an offset that
+       you keep
+   * - ZERO, SWAP
+     - output
+     - 1, 1
+     - the first integrator's input multiplexer
+   * - DATA, VALID
+     - output
+     - 24, 1
+     - the word, and a strobe for one clock when it is new
+   * - OFFSET_OUT, BUSY, OVERRANGE
+     - output
+     - 24, 1, 1
+     - the stored offset, a calibration in progress, a saturated word
+
+Every input is sampled on the rising edge of ENC_CLK and must meet its
+setup and hold time there, so a host in another clock domain synchronizes
+RATIO, CHOP, CALIBRATE and OFFSET_LOAD first and holds OFFSET_IN while
+OFFSET_LOAD rises. Every output is registered. CODE comes from the encoder's
+register, so it is the code of the sample before.
+
+With R = 2^m, the filter's DC gain R³ is a power of two, so the word is
+scaled by a shift. A DC input of x volts gives the sum y = 4x·2^(3m), and
+the word is y·2^(21 - 3m) rounded half up, so ±1.0 V reads ±2^23 and one
+LSB is 119.2 nV. A word beyond ±(2^23 - 1) is held there, and OVERRANGE
+is set with it and cleared with the next word that is not.
+
+The filter counts words from a restart. Reset is a restart, and so is
+every edge at which the ratio (as read, 6 and 7 as 5) or CHOP differs from
+the one in use, and every edge at which a calibration changes ZERO. A
+restart sets SWAP low. Word k is taken at the k-th boundary, R edges apart
+and the first R edges after the restart, and is the sinc³ sum of the
+3R - 2 codes registered at the 3R - 2 edges before the boundary. A change
+of ZERO or SWAP acts on the next sample, and that sample's code reaches
+the filter 4 edges after the change, so words 1 to 3 after a restart always
+hold codes from before it and are never used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Words used
+     - Output
+   * - normal (CHOP low)
+     - every word from k = 4
+     - DATA = sat(word - OFFSET_OUT), a word every R edges
+   * - chopped (CHOP high)
+     - words with k mod 4 = 0 or 1, from k = 4
+     - a word every 8R edges, from k = 9
+   * - calibration
+     - words 4 to 19 with ZERO high, then 3 words with ZERO low
+     - no word, BUSY high
+
+In chopped mode SWAP toggles 4 edges before the boundaries of words 5, 9,
+13 and so on, so that words 4 and 5 are normal, 6 and 7 straddle the
+change and are dropped, 8 and 9 are swapped, 10 and 11 are dropped, and so
+on. At each word k = 9, 17, 25 and so on, DATA = sat(round half up of
+(a1 + a2 - b1 - b2)/4), where a1 and a2 are words k - 5 and k - 4 and b1
+and b2 are words k - 1 and k, all before the offset is subtracted. The
+offset cancels in that difference, and OFFSET_OUT is not subtracted.
+
+A rising edge of CALIBRATE while BUSY is low starts a calibration: a
+restart with ZERO high and BUSY high. The sum of words 4 to 19, before the
+offset is subtracted, divided by 16 and rounded half up (and held within
+±(2^23 - 1)) becomes OFFSET_OUT at word 19, where ZERO falls, which is a
+restart. BUSY falls at word 3 after it, and the filter goes on in the mode
+that CHOP selects, whose first word is the 4th after that restart. A
+restart during a calibration (a change of RATIO or CHOP) begins its count
+again, with the sum cleared while ZERO is high. An edge at which RATIO,
+CHOP or CALIBRATE restarts the count takes no word. CALIBRATE and
+OFFSET_LOAD are ignored while BUSY is high, as it was before the edge, so
+an OFFSET_LOAD edge together with the CALIBRATE edge that starts a
+calibration is taken and later overwritten. A calibration at R = 1024 takes 22 words
+(11 ms), and one in chopped mode is followed by the 9 words of the first
+chopped word.
+
+Reset clears every register: DATA, OFFSET_OUT and the filter's state are
+zero, the outputs low, the ratio in use 0 and CHOP and CALIBRATE as last
+read low. A RATIO other than 0 or a high CHOP at the release therefore
+restarts the count at the first edge, and a high CALIBRATE starts a
+calibration there.
+
 Performance
 -----------
 

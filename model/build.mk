@@ -1,6 +1,7 @@
 # Real-number model build rules
 
 MODEL_SOURCES := model/modulator.sv model/source.sv model/integrator.sv model/dac.sv \
+	model/decimator.sv \
 	model/flash.sv model/encoder.sv
 MODEL_BUILD := build/model
 MODEL_BINARY := $(MODEL_BUILD)/modulator

@@ -1,4 +1,4 @@
-# Encoder build rules
+# Encoder and decimator build rules
 
 ENCODER_SOURCES := rtl/encoder_cosim.sv rtl/encoder.sv rtl/switching_block.sv
 ENCODER_BUILD := build/encoder
@@ -45,3 +45,25 @@ encoder-reset:
 	iverilog -g2012 -Wall -o $(ENCODER_BUILD)/encoder_reset.vvp -f bench/encoder_reset.f
 	vvp -n $(ENCODER_BUILD)/encoder_reset.vvp | tee $(ENCODER_BUILD)/encoder_reset.log
 	grep -qx 'unknown_outputs = 0' $(ENCODER_BUILD)/encoder_reset.log
+
+# Decimator build rules
+DECIMATOR_BUILD := build/decimator
+
+.PHONY: decimator-tb decimator-reset
+
+# Compare the decimator with the model decimator
+# As with the encoder, the bench ends normally on a mismatch so that signoff
+# reads its failure count, and the count is checked here.
+decimator-tb:
+	mkdir -p $(DECIMATOR_BUILD)
+	iverilog -g2012 -Wall -o $(DECIMATOR_BUILD)/decimator_tb.vvp -f bench/decimator_tb.f
+	vvp -n $(DECIMATOR_BUILD)/decimator_tb.vvp | tee $(DECIMATOR_BUILD)/decimator_tb.log
+	grep -qx 'decimator_tb: done' $(DECIMATOR_BUILD)/decimator_tb.log
+	grep -qx 'failures = 0' $(DECIMATOR_BUILD)/decimator_tb.log
+
+# Check the outputs under reset
+decimator-reset:
+	mkdir -p $(DECIMATOR_BUILD)
+	iverilog -g2012 -Wall -o $(DECIMATOR_BUILD)/decimator_reset.vvp -f bench/decimator_reset.f
+	vvp -n $(DECIMATOR_BUILD)/decimator_reset.vvp | tee $(DECIMATOR_BUILD)/decimator_reset.log
+	grep -qx 'unknown_outputs = 0' $(DECIMATOR_BUILD)/decimator_reset.log

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Encoder flow figures
+# Logic flow figures
 
 import json
 import math
@@ -8,7 +8,10 @@ import sys
 from pathlib import Path
 
 CORNERS = ("slow", "fast")
-RESULTS = Path("sky130hd/encoder/base")
+
+# Buses whose worst delay at the fast corner each design's flow reports, as
+# FAST_ARRIVAL_PORTS in flow/DESIGN.mk
+FAST_ARRIVALS = {"encoder": ("sel",), "decimator": ()}
 
 SLACK = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$", re.M)
 ARRIVAL = re.compile(r"^\s*(\S+)\s+data arrival time\s*$", re.M)
@@ -104,9 +107,12 @@ def progress(message):
     print(f"flow_figures: {message}", file=sys.stderr, flush=True)
 
 
-def figures(work):
+def figures(design, work):
+    if design not in FAST_ARRIVALS:
+        raise ReportError(f"no design {design}")
+    results = Path("sky130hd") / design / "base"
     sta = work / "final_sta"
-    progress(f"reading the reports in {work}")
+    progress(f"reading the reports of {design} in {work}")
     result = {}
 
     # Worst slack of each check over the corners
@@ -123,16 +129,18 @@ def figures(work):
     if unchecked:
         raise ReportError(f"check_setup: {unchecked.splitlines()[0]}")
 
-    # SEL at the fast corner
-    result["sel_fast_delay_ns"] = arrival(read(sta / "sel_fast.rpt"), "sel", "fast", "sel_fast")
+    # Buses at the fast corner
+    for port in FAST_ARRIVALS[design]:
+        result[f"{port}_fast_delay_ns"] = arrival(read(sta / f"{port}_fast.rpt"), port, "fast",
+                                                  f"{port}_fast")
 
     # Router
-    drc = read(work / "reports" / RESULTS / "5_route_drc.rpt")
-    route = read_metrics(work / "logs" / RESULTS / "5_2_route.json")
+    drc = read(work / "reports" / results / "5_route_drc.rpt")
+    route = read_metrics(work / "logs" / results / "5_2_route.json")
     result["route_violations"] = route_violations(drc, route, "route")
 
     # Cells, area and power
-    finish = read_metrics(work / "logs" / RESULTS / "6_report.json")
+    finish = read_metrics(work / "logs" / results / "6_report.json")
     try:
         taps = finish["finish__design__instance__count__class:tap_cell"]
         result["cell_count"] = finish["finish__design__instance__count__stdcell"] - taps
@@ -148,10 +156,10 @@ def figures(work):
 
 
 def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: flow_figures.py WORK_HOME")
+    if len(sys.argv) != 3:
+        sys.exit("usage: flow_figures.py DESIGN WORK_HOME")
     try:
-        result = figures(Path(sys.argv[1]))
+        result = figures(sys.argv[1], Path(sys.argv[2]))
     except ReportError as error:
         sys.exit(f"flow: {error}")
     for name, value in result.items():

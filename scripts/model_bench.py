@@ -2,6 +2,7 @@
 # Model bench
 
 import argparse
+import collections
 import concurrent.futures
 import math
 import os
@@ -56,6 +57,30 @@ STABLE_STEPS = 40
 
 # Overload record after the input returns
 OVERLOAD_TAIL = 1024
+
+# Decimator settings of a record: R = 2^(7 + ratio), and the cycle at which
+# a calibration is requested, or -1
+Decimator = collections.namedtuple("Decimator", "ratio chop calibrate")
+NORMAL = Decimator(0, False, -1)
+WORD_FULL_SCALE = 2 ** 23
+WORD_UV = 1e6 / WORD_FULL_SCALE
+WORD_RATIOS = range(6)
+
+# Words at DC, noise off, at R = 1024
+# A record holds DC_WORDS chopped words, the first at word 9 after the
+# restart at the first edge, and two words of margin. The calibration is
+# requested at CALIBRATE_CYCLE and takes 22 words before the first word.
+DC_RATIO = 3
+DC_LEVEL = 0.5
+DC_WORDS = 4
+MODEL_OFFSET = 5e-3
+CALIBRATE_CYCLE = 16
+CALIBRATION_WORDS = 22
+
+# Noise of the words, input at zero
+NOISE_WORDS = 64
+NOISE_CHOPPED_WORDS = 24
+WORDS_NOISE_SEED = 2616
 
 # Ideal integrators: no clip, and the architecture's OTA range of +-0.9 V
 IDEAL_CLIP = 100.0
@@ -458,13 +483,19 @@ def noise_samples(noise, count, seed):
     return first_input, second_input
 
 
-def run_model(folder, name, parameters, signal, noise_pair, thermometer):
+def run_model(folder, name, parameters, signal, noise_pair, thermometer, decimator=NORMAL,
+              offset1=0.0):
+    # The words go to NAME.words, for read_words
     input_path = os.path.join(folder, f"{name}.in")
     codes_path = os.path.join(folder, f"{name}.codes")
-    np.savetxt(input_path, np.column_stack([signal + noise_pair[0], noise_pair[1]]), fmt="%.9e")
+    words_path = os.path.join(folder, f"{name}.words")
+    np.savetxt(input_path, np.column_stack([signal, noise_pair[0], noise_pair[1]]), fmt="%.9e")
     arguments = [os.path.abspath(MODEL)]
     for key in ("pole1", "coefficient1", "settling1", "pole2", "coefficient2", "settling2", "reference"):
         arguments.append(f"+{key}={parameters[key]:.12e}")
+    arguments += [f"+offset1={offset1:.12e}", f"+ratio={decimator.ratio}",
+                  f"+chop={int(decimator.chop)}", f"+calibrate={decimator.calibrate}",
+                  f"+words={words_path}"]
     for stage in (1, 2):
         low, high = parameters[f"clip{stage}"]
         arguments += [f"+clip{stage}_low={low:.12e}", f"+clip{stage}_high={high:.12e}"]
@@ -487,6 +518,134 @@ def run_model(folder, name, parameters, signal, noise_pair, thermometer):
     if len(swings) != 6:
         raise BenchError(f"model run {name} printed {len(swings)} of its 6 swing figures")
     return spectrum.read_codes(codes_path, expect=len(signal)), swings
+
+
+def read_words(path, cycles):
+    """Cycle, word and overrange flag of every new word, and the stored offset.
+
+    Each line holds the cycle at which a word was new, the word and its
+    overrange flag, and the last line holds the stored offset.
+    """
+    if not os.path.isfile(path):
+        raise BenchError(f"no word file {path}")
+    with open(path) as handle:
+        lines = [line.split() for line in handle.read().splitlines() if line.strip()]
+    if not lines or len(lines[-1]) != 2 or lines[-1][0] != "offset":
+        raise BenchError(f"{path} does not end with the stored offset")
+    rows = []
+    try:
+        offset = int(lines[-1][1])
+        for number, fields in enumerate(lines[:-1], start=1):
+            if len(fields) != 3:
+                raise ValueError
+            rows.append([int(field) for field in fields])
+    except ValueError:
+        raise BenchError(f"{path}:{len(rows) + 1}: cannot parse the line") from None
+    table = np.array(rows, dtype=np.int64).reshape(-1, 3)
+    if (np.any(np.abs(table[:, 1]) >= WORD_FULL_SCALE) or np.any((table[:, 2] != 0) & (table[:, 2] != 1))
+            or abs(offset) >= WORD_FULL_SCALE):
+        raise BenchError(f"{path} holds a word, flag or offset out of range")
+    if np.any(np.diff(table[:, 0]) <= 0) or np.any(table[:, 0] < 1) or np.any(table[:, 0] > cycles):
+        raise BenchError(f"{path}: the word cycles do not rise within the {cycles} cycles of the record")
+    return {"cycle": table[:, 0], "data": table[:, 1], "overrange": table[:, 2], "offset": offset}
+
+
+def words_between(words, start, stop):
+    # Words that were new after cycle start and up to cycle stop
+    keep = (words["cycle"] > start) & (words["cycle"] <= stop)
+    return words["data"][keep]
+
+
+def word_record(parameters, folder, name, signal, noise_pair, decimator, offset1=0.0):
+    # Run the model for its words alone
+    run_model(folder, name, parameters, signal, noise_pair, False, decimator, offset1)
+    words = read_words(os.path.join(folder, f"{name}.words"), len(signal))
+    remove_record(folder, name)
+    return words
+
+
+def remove_record(folder, name):
+    for suffix in ("codes", "words"):
+        os.remove(os.path.join(folder, f"{name}.{suffix}"))
+
+
+def record_cycles(ratio, words, chop):
+    # Cycles for the wanted words, with the restart at the first edge and two words of margin
+    length = 9 + 8 * (words - 1) if chop else 3 + words
+    return (length + 2) * 2 ** (7 + ratio)
+
+
+def mean_word(words, expect, name):
+    if len(words) < expect:
+        raise BenchError(f"{name}: {len(words)} words, expected at least {expect}")
+    return float(np.mean(words))
+
+
+def dc_words(parameters, folder):
+    """Chopped gain against normal mode at +-DC_LEVEL, and the residual offsets.
+
+    The model's noise is off, and the first integrator's offset is 0 for the
+    gain and MODEL_OFFSET for the residuals. Returns figures in ppm and uV.
+    """
+    figures = []
+
+    def record(name, volts, chop, calibrate=-1, offset1=0.0):
+        cycles = record_cycles(DC_RATIO, DC_WORDS + (CALIBRATION_WORDS if calibrate >= 0 else 0), chop)
+        pair = (np.zeros(cycles), np.zeros(cycles))
+        words = word_record(parameters, folder, name, np.full(cycles, volts), pair,
+                            Decimator(DC_RATIO, chop, calibrate), offset1)
+        return words
+
+    # Compare chopped and normal words at each polarity
+    errors = {}
+    for sign, label in ((1, "p"), (-1, "m")):
+        volts = sign * DC_LEVEL
+        normal = mean_word(record(f"gain_normal_{label}", volts, False)["data"], DC_WORDS, "normal")
+        chopped = mean_word(record(f"gain_chopped_{label}", volts, True)["data"], DC_WORDS, "chopped")
+        errors[label] = 1e6 * (chopped / normal - 1)
+        figures.append((f"chop_gain_{label}{1000 * DC_LEVEL:.0f}_ppm", errors[label]))
+        progress(f"{volts:+.1f} V at R = {2 ** (7 + DC_RATIO)}: normal {normal * WORD_UV:.3f} uV, "
+                 f"chopped {chopped * WORD_UV:.3f} uV, {errors[label]:+.3f} ppm")
+    figures.append(("chop_gain_error_ppm", worst_magnitude(errors)))
+
+    # Read the offset after a calibration and with chopping
+    calibrated = record("offset_calibrated", 0.0, False, CALIBRATE_CYCLE, MODEL_OFFSET)
+    residual = mean_word(calibrated["data"], DC_WORDS, "calibrated") * WORD_UV
+    chopped = mean_word(record("offset_chopped", 0.0, True, offset1=MODEL_OFFSET)["data"],
+                        DC_WORDS, "chopped") * WORD_UV
+    figures += [("offset_stored_uv", calibrated["offset"] * WORD_UV),
+                ("offset_calibrated_uv", residual), ("offset_chopped_uv", chopped)]
+    progress(f"offset of {1e3 * MODEL_OFFSET:.0f} mV: stored {calibrated['offset'] * WORD_UV:.2f} uV, "
+             f"residual {residual:.3f} uV calibrated, {chopped:.3f} uV chopped")
+    return figures
+
+
+def worst_magnitude(figures):
+    # The figure farthest from zero, with its sign
+    if not figures:
+        raise BenchError("no figures to compare")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is {value}")
+    return figures[max(figures, key=lambda name: abs(figures[name]))]
+
+
+def words_noise(parameters, noise, folder):
+    # Input-referred rms of the words at zero input, at every ratio and in both modes
+    figures = []
+    for ratio in WORD_RATIOS:
+        for chop, count in ((False, NOISE_WORDS), (True, NOISE_CHOPPED_WORDS)):
+            cycles = record_cycles(ratio, count, chop)
+            words = word_record(parameters, folder, "noise", np.zeros(cycles),
+                                noise_samples(noise, cycles, WORDS_NOISE_SEED),
+                                Decimator(ratio, chop, -1))
+            if len(words["data"]) < count:
+                raise BenchError(f"noise at ratio {ratio}: {len(words['data'])} words, expected {count}")
+            rms = float(np.std(words["data"][:count], ddof=1)) * WORD_UV
+            mode = "chopped" if chop else "normal"
+            figures.append((f"words_noise_{mode}_r{2 ** (7 + ratio)}_uv", rms))
+            progress(f"noise at R = {2 ** (7 + ratio)}, {mode}: {rms:.3f} uV rms of {count} words")
+    return figures
 
 
 def sine_record(parameters, noise_pair, folder, name, weights1=None, thermometer=False,
@@ -610,13 +769,22 @@ def main():
         figures += [(key, float(value)) for key, value in sorted(swings.items())]
         progress(f"nominal record: SNDR {sndr:.2f} dB")
 
+        # Read the same record's words at R = 128 over their whole band
+        words = words_between(read_words(os.path.join(folder, "nominal.words"), COUNT + WARMUP),
+                              WARMUP, COUNT + WARMUP)
+        if len(words) != COUNT // 128:
+            raise BenchError(f"the nominal record holds {len(words)} words, expected {COUNT // 128}")
+        words_sndr = spectrum.sndr_db(words, signal_bin, len(words) // 2)
+        figures += [("words_sndr_db", words_sndr), ("words_sndr_gain_db", words_sndr - sndr)]
+        progress(f"nominal record: words at R = 128, SNDR {words_sndr:.2f} dB")
+
         # Run the same record with the mid-range gain at every output
         constant = dict(parameters, growth1=[1.0] * POINTS, growth2=[1.0] * POINTS)
         codes, _, _ = sine_record(constant, sine_noise, folder, "constant_gain")
         sndr_constant = spectrum.sndr_db(codes, signal_bin, band)
         figures.append(("sndr_constant_gain_db", sndr_constant))
         progress(f"constant-gain record: SNDR {sndr_constant:.2f} dB")
-        os.remove(os.path.join(folder, "constant_gain.codes"))
+        remove_record(folder, "constant_gain")
 
         # Find the largest stable sine and the overload recovery
         level, top = stable_amplitude(parameters, noise, folder)
@@ -641,7 +809,7 @@ def main():
                                               weights, thermometer=encoder == "thermometer")
                     sfdr[name] = spectrum.sfdr_db(codes, signal_bin, band)
                     records[name, encoder] = codes
-                    os.remove(os.path.join(folder, f"{name}_{encoder}.codes"))
+                    remove_record(folder, f"{name}_{encoder}")
                 progress(f"{name} (seed {seed}): SFDR {tree[name]:.1f} dB tree, "
                          f"{thermometer[name]:.1f} dB thermometer")
             worst_tree = spectrum.worst_of(tree)
@@ -655,6 +823,12 @@ def main():
             for encoder in ("tree", "thermometer"):
                 np.savetxt(os.path.join(folder, f"worst_{encoder}.codes"),
                            records[worst_thermometer[0], encoder], fmt="%d")
+
+        # Run the decimator's DC records and its noise at every ratio
+        figures += dc_words(parameters, folder)
+        if noise is not None:
+            figures += words_noise(parameters, noise, folder)
+            progress("the words' noise figures are estimates, as the model's noise is")
 
         # Run the transistor bench's step sequence
         means = step_means(parameters, noise, folder, [volts for _, volts in steps])

@@ -1,4 +1,4 @@
-# Encoder flow figure tests
+# Logic flow figure tests
 
 import json
 import re
@@ -15,8 +15,8 @@ KNOWN = ROOT / "tests" / "cases" / "encoder_flow" / "known"
 RESULTS = Path("sky130hd/encoder/base")
 
 
-def run(work):
-    return subprocess.run([sys.executable, str(SCRIPT), str(work)],
+def run(work, design="encoder"):
+    return subprocess.run([sys.executable, str(SCRIPT), design, str(work)],
                           capture_output=True, text=True)
 
 
@@ -179,3 +179,41 @@ def test_garbled_metrics_fail(work):
     result = run(work)
     assert result.returncode != 0
     assert "6_report.json" in result.stderr
+
+
+# designs other than the encoder
+def as_decimator(work):
+    for folder in ("logs", "reports"):
+        (work / folder / "sky130hd" / "encoder").rename(work / folder / "sky130hd" / "decimator")
+    (work / "final_sta" / "sel_fast.rpt").unlink()
+
+
+def test_decimator_reads_its_own_folders(work):
+    as_decimator(work)
+    result = run(work, "decimator")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["setup_slack_ns"] == pytest.approx(-0.1234)
+    assert values["route_violations"] == 2
+    assert values["cell_count"] == 202
+    assert "sel_fast_delay_ns" not in values
+
+
+def test_encoder_in_decimator_folders_fails(work):
+    as_decimator(work)
+    result = run(work, "encoder")
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_unknown_design_fails(work):
+    result = run(work, "modulator")
+    assert result.returncode != 0
+    assert "no design modulator" in result.stderr
+
+
+def test_missing_design_fails(work):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(work)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "usage" in result.stderr

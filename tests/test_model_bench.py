@@ -483,3 +483,113 @@ def test_run_decks_keeps_each_deck_and_raises_a_failure(monkeypatch):
     assert figures == {"settle": {"length": [3]}, "parents": {"length": [2]}}
     with pytest.raises(model_bench.BenchError):
         model_bench.run_decks({"settle": "abc", "broken": "a"}, "folder", "header", "netlist")
+
+
+# Words of the decimator
+
+def write_words(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_words_are_read_with_their_cycles_and_offset(tmp_path):
+    path = write_words(tmp_path / "a.words", ["128 4194304 0", "256 -8388607 1", "offset -42"])
+    words = model_bench.read_words(path, 300)
+    assert list(words["cycle"]) == [128, 256]
+    assert list(words["data"]) == [4194304, -8388607]
+    assert list(words["overrange"]) == [0, 1]
+    assert words["offset"] == -42
+    assert list(model_bench.words_between(words, 128, 300)) == [-8388607]
+
+
+@pytest.mark.parametrize("lines", [
+    ["128 5 0"],
+    ["128 5 0", "offset"],
+    ["128 5 0", "offset x"],
+    ["128 five 0", "offset 0"],
+    ["128 5", "offset 0"],
+    ["128 8388608 0", "offset 0"],
+    ["128 5 2", "offset 0"],
+    ["256 5 0", "128 6 0", "offset 0"],
+    ["400 5 0", "offset 0"],
+    [],
+])
+def test_garbled_or_cut_word_file_fails(tmp_path, lines):
+    path = write_words(tmp_path / "a.words", lines)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_words(path, 300)
+
+
+def test_missing_word_file_fails(tmp_path):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_words(str(tmp_path / "none.words"), 300)
+
+
+def test_record_lengths_follow_the_ratio_and_the_mode():
+    assert model_bench.record_cycles(3, 4, True) == (9 + 24 + 2) * 1024
+    assert model_bench.record_cycles(0, 64, False) == (3 + 64 + 2) * 128
+    assert model_bench.record_cycles(5, 1, False) == 6 * 4096
+
+
+@pytest.mark.parametrize("figures, worst", [
+    ({"p": 3.0, "m": -5.0}, -5.0),
+    ({"p": -5.0, "m": 3.0}, -5.0),
+    ({"p": 7.0, "m": -5.0}, 7.0),
+    ({"m": -5.0, "p": 7.0}, 7.0),
+])
+def test_worst_magnitude_keeps_the_sign(figures, worst):
+    assert model_bench.worst_magnitude(figures) == worst
+
+
+@pytest.mark.parametrize("figures", [{}, {"p": 1.0, "m": math.nan}])
+def test_worst_magnitude_of_nothing_or_nan_fails(figures):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.worst_magnitude(figures)
+
+
+def in_root(function, *arguments):
+    cwd = os.getcwd()
+    os.chdir(ROOT)
+    try:
+        return function(*arguments)
+    finally:
+        os.chdir(cwd)
+
+
+def test_ideal_dc_words_meet_their_limits(tmp_path):
+    figures = dict(in_root(model_bench.dc_words, model_bench.ideal_parameters(), str(tmp_path)))
+    assert abs(figures["chop_gain_error_ppm"]) <= 10
+    assert abs(figures["offset_calibrated_uv"]) <= 1
+    assert abs(figures["offset_chopped_uv"]) <= 1
+    assert figures["offset_stored_uv"] == pytest.approx(5000, rel=0.01)
+
+
+def test_ideal_words_at_dc_read_the_input(tmp_path):
+    # +0.5 V reads 2^22 at R = 1024 and 5 mV of offset 41943 LSB
+    parameters = model_bench.ideal_parameters()
+    cycles = model_bench.record_cycles(3, 4, False)
+    for volts, offset, expect in ((0.5, 0.0, 2 ** 22), (0.0, 5e-3, 41943)):
+        words = in_root(model_bench.word_record, parameters, str(tmp_path), "dc", np.full(cycles, volts),
+                        (np.zeros(cycles), np.zeros(cycles)), model_bench.Decimator(3, False, -1), offset)
+        assert len(words["data"]) >= 4
+        assert np.mean(words["data"]) == pytest.approx(expect, abs=3)
+
+
+def test_white_input_noise_reads_its_sinc3_share(tmp_path, monkeypatch):
+    # White input noise of variance s^2 gives words of s^2 sum(h^2)/R^6, about
+    # 0.55 s^2/R. A chopped word is (a1 + a2 - b1 - b2)/4, where a1 and a2
+    # are neighbours with correlation r, so its rms is sqrt(1 + r)/2 of theirs.
+    sigma = 0.01
+    noise = {"ktc_variance": sigma ** 2, "second_variance": 0.0,
+             "frequency": np.array([1.0, 1e6]), "ota1_psd": np.array([1e-30, 1e-30])}
+    monkeypatch.setattr(model_bench, "WORD_RATIOS", range(2))
+    monkeypatch.setattr(model_bench, "NOISE_WORDS", 256)
+    monkeypatch.setattr(model_bench, "NOISE_CHOPPED_WORDS", 64)
+    figures = dict(in_root(model_bench.words_noise, model_bench.ideal_parameters(), noise, str(tmp_path)))
+    for ratio in (128, 256):
+        taps = np.convolve(np.convolve(np.ones(ratio), np.ones(ratio)), np.ones(ratio))
+        expect = sigma * math.sqrt(np.sum(taps ** 2)) / ratio ** 3 * 1e6
+        neighbour = np.sum(taps[:-ratio] * taps[ratio:]) / np.sum(taps ** 2)
+        assert figures[f"words_noise_normal_r{ratio}_uv"] == pytest.approx(expect, rel=0.12)
+        assert figures[f"words_noise_chopped_r{ratio}_uv"] == pytest.approx(
+            expect * math.sqrt(1 + neighbour) / 2, rel=0.15)

@@ -102,3 +102,45 @@ def test_loop_plot_short_run_fails(tmp_path):
     result = run("plot_loop_codes.py", tmp_path / "out.png", folder)
     assert result.returncode != 0
     assert "holds 132 codes, expected 136" in result.stderr
+
+
+# Words' noise plot
+
+def write_noise_log(path, drop=None, garble=None):
+    lines = ["sndr_db = 88.8"]
+    for mode, scale in (("normal", 1.0), ("chopped", 0.5)):
+        for ratio in (128, 256, 512, 1024, 2048, 4096):
+            name = f"words_noise_{mode}_r{ratio}_uv"
+            if name == drop:
+                continue
+            value = "nan" if name == garble else f"{scale * 40 / ratio ** 0.5:.4f}"
+            lines.append(f"{name} = {value}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_noise_plot_written_with_noise_free_bits(tmp_path):
+    log = write_noise_log(tmp_path / "command.log")
+    result = run("plot_words_noise.py", tmp_path / "out.png", log)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "out.png").read_bytes().startswith(PNG_SIGNATURE)
+    # 40/sqrt(128) = 3.54 uV rms gives log2(2 V / 23.3 uV) = 16.4 bits
+    assert "3.54 uV (16.4 bits)" in result.stderr
+
+
+def test_noise_plot_missing_log_or_ratio_fails(tmp_path):
+    result = run("plot_words_noise.py", tmp_path / "out.png", tmp_path / "absent.log")
+    assert result.returncode != 0
+    assert "no model bench log" in result.stderr
+    log = write_noise_log(tmp_path / "command.log", drop="words_noise_chopped_r4096_uv")
+    result = run("plot_words_noise.py", tmp_path / "out.png", log)
+    assert result.returncode != 0
+    assert "chopped at R = 4096" in result.stderr
+    assert not (tmp_path / "out.png").exists()
+
+
+def test_noise_plot_garbled_figure_fails(tmp_path):
+    log = write_noise_log(tmp_path / "command.log", garble="words_noise_normal_r512_uv")
+    result = run("plot_words_noise.py", tmp_path / "out.png", log)
+    assert result.returncode != 0
+    assert "not a positive noise" in result.stderr

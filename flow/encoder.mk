@@ -30,6 +30,11 @@ export HOLD_SLACK_MARGIN = 0.1
 # SEL half a nanosecond at the slow corner, so a plain buffer is named.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
+# Reports
+# SEL's worst delay at the fast corner is printed, because one output delay
+# cannot hold the clock generator's shorter P1-to-P2D gap there.
+export FAST_ARRIVAL_PORTS = sel
+
 # Floorplan
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6

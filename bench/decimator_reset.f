@@ -1,0 +1,3 @@
++timescale+1ns/1ps
+bench/decimator_reset.sv
+rtl/decimator.sv
