@@ -115,6 +115,7 @@ flash-mismatch: all
 # The spectrum is taken at the corner with the lowest model SNDR.
 PLOT_RUN ?= build/signoff/mira_gauge/spec
 PLOT_CORNER ?= ss_hot
+NOISE_CORNER ?= ss_hot
 plots: python
 	$(PYTHON) scripts/plot_spectrum.py doc/model_spectrum.png \
 		$(PLOT_RUN)/model/$(PLOT_CORNER)/worst_tree.codes \
@@ -122,6 +123,9 @@ plots: python
 		--title "Model output, $(PLOT_CORNER), 1% element mismatch"
 	$(PYTHON) scripts/plot_loop_codes.py doc/loop_codes.png $(PLOT_RUN)/loop/tt \
 		--title "Transistor loop output codes, tt"
+	$(PYTHON) scripts/plot_words_noise.py doc/words_noise.png \
+		$(PLOT_RUN)/model/$(NOISE_CORNER)/command.log \
+		--title "Noise of the words at zero input, model, $(NOISE_CORNER)"
 
 # Run the encoder and the decimator through the OpenROAD flow into build/flow
 flow:
