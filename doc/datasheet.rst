@@ -5,9 +5,11 @@ mira-gauge is a second-order, 9-level switched-capacitor delta-sigma
 modulator in SKY130 for the current and voltage channels of a PMIC fuel
 gauge. You clock it at 2.048 MHz and read one signed code from -4 to +4 a
 cycle. At an oversampling ratio of 128 the signal band is 8 kHz, where the
-model of the circuit reaches an SNDR of 88.3 dB at its worst corner
+model of the circuit reaches an SNDR of 88.2 dB at its worst corner
 for a -2 dBFS sine. The input full scale is ±1.0 V differential around
-0.8 V, set by references of 1.3 V and 0.3 V.
+0.8 V, set by references of 1.3 V and 0.3 V. A sinc³ decimation filter
+beside it gives 24-bit words at 16 kS/s to 500 S/s, with the first
+integrator's offset removed by a calibration or by chopping.
 
 Two delaying, fully differential integrators with PMOS-input folded-cascode
 OTAs feed a flash of eight StrongARM comparators. The first feedback DAC has
@@ -30,7 +32,9 @@ Pins
 
 The analog part is the subcircuit ``modulator`` in ``spice/modulator.sp``.
 The encoder is the SystemVerilog module ``encoder`` in ``rtl/encoder.sv``,
-which you place beside it as standard cells.
+which you place beside it as standard cells, and so is the decimation
+filter ``decimator`` in ``rtl/decimator.sv``, whose pins are given under
+Output words.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +128,7 @@ Operating conditions
 Like every second-order loop with few levels, the modulator is stable only
 below full scale. The model, with each integrator clipped at its OTA's
 measured output and its gain following that output, converts sines up to
--0.2 dBFS at tt, ss_cold and ff_cold and up to -0.4 dBFS at ss_hot, where
+-0.2 dBFS at tt and ff_cold, -0.1 dBFS at ss_cold and -0.4 dBFS at ss_hot, where
 the second integrator reaches the end of its OTA's range. The usable range
 is therefore stated as -1 dBFS (0.89 V peak). After an input of +1.2 V for
 64 cycles, the loop converts +0.5 V again at once: in the model at every
@@ -353,10 +357,126 @@ read low. A RATIO other than 0 or a high CHOP at the release therefore
 restarts the count at the first edge, and a high CALIBRATE starts a
 calibration there.
 
+Offset, gain and noise of the words
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model, with its own decimator driving its input multiplexer, gives
+these figures in the ``.ci/run`` of commit 29c164b. With the first
+integrator's offset set to 5 mV and the model's noise off, the mean word at
+zero input reads 0 LSB (0.000 uV) after a calibration at R = 1024 and 0 LSB
+when chopped, at every corner, and the stored offset reads 4999.0 to
+4999.2 uV. Chopped words at +0.5 and -0.5 V are within 0.05 ppm of normal
+words, again with the noise off. The words' SNDR at R = 128 for a -2 dBFS,
+1 kHz sine, over 0 to 8 kHz, is 2.3 dB above the codes' SNDR in 8 kHz at
+every corner (90.46 dB against 88.19 dB at ss_hot), because sinc³ removes
+the noise near 8 kHz.
+
+The noise below is the standard deviation of the words at zero input with
+the model's noise on, at ss_hot, the corner with the most noise, over 64
+normal or 24 chopped words. It is an estimate, as the model's noise is
+(kT/C and the first OTA's flicker and thermal noise from .noise runs).
+Noise-free bits are log2(2 V / (6.6 × rms)). The first OTA's flicker noise
+sets most of it, so it falls more slowly than the square root of R. A
+chopped word comes every 8 words, and chopping removes the offset and the
+flicker noise below that rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - R
+     - Word rate
+     - Normal (uV rms)
+     - Noise-free bits
+     - Chopped word rate
+     - Chopped (uV rms)
+     - Noise-free bits
+   * - 128
+     - 16 kS/s
+     - 15.0
+     - 14.3
+     - 2 kS/s
+     - 10.4
+     - 14.8
+   * - 256
+     - 8 kS/s
+     - 12.9
+     - 14.5
+     - 1 kS/s
+     - 8.1
+     - 15.2
+   * - 512
+     - 4 kS/s
+     - 10.7
+     - 14.8
+     - 500 S/s
+     - 6.0
+     - 15.6
+   * - 1024
+     - 2 kS/s
+     - 9.0
+     - 15.0
+     - 250 S/s
+     - 5.8
+     - 15.7
+   * - 2048
+     - 1 kS/s
+     - 7.6
+     - 15.3
+     - 125 S/s
+     - 5.2
+     - 15.8
+   * - 4096
+     - 500 S/s
+     - 5.7
+     - 15.7
+     - 62.5 S/s
+     - 4.4
+     - 16.1
+
+.. image:: words_noise.png
+
+``make plots`` redraws the plot from a sign-off run's folders.
+
+The decimator has 3549 cells of sky130_fd_sc_hd, 378 of them
+flip-flops, 34,902 um² of cells on a 104,850 um² die. Routed and timed
+at ss, 1.60 V, -40 °C and at ff, 1.95 V, -40 °C with a 5% derate, it keeps
+234.8 ns of setup slack and 0.21 ns of hold slack. OpenROAD's
+vectorless estimate, with the host's inputs held and CODE toggling on half
+the cycles, is 2141 uW at the slow corner and 3196 uW at
+the fast one. It overstates the power of the 40-bit adders many times (see
+the design notes, where a gate-level estimate gives 73 and 110 uW). This
+power is not in the supply power row.
+
+Typical application
+-------------------
+
+::
+
+   VINP, VINN ──► modulator ──T, ENC_CLK──► encoder ──CODE──► decimator ──DATA, VALID──► host
+                      ▲                        │                 │  ▲
+                      └────────SEL─────────────┘                 │  └── RATIO, CHOP, CALIBRATE,
+                      └────────ZERO, SWAP────────────────────────┘      OFFSET_LOAD, OFFSET_IN
+
+You clock the modulator at 2.048 MHz on CLK, and the encoder and the
+decimator run from its ENC_CLK. The input is switched-capacitor: each side
+charges Cs1 (2.03 pF at tt, 1.78 to 2.30 pF over the corners) from VCM
+to its input once a cycle, so it draws an average current of
+2.048 MHz × Cs1 × (VIN - VCM) and looks like 241 kOhm a side to VCM
+at tt (213 to 275 kOhm over the corners). A source of resistance R a side
+must settle that charge within P1D, about 230 ns, so R × Cs1 should stay
+below 16 ns (8 kOhm) for an error under 1 ppm. The benches drive each
+input through 100 Ohm. The references carry the DAC charge. In the loop
+bench the average current is 18.3 uA into VREFP and 18.2 uA out of
+VREFN at tt (16.4 to 21.0 uA over the corners), and the averages over the
+-0.5, 0 and +0.5 V steps differ from their mean by at most 0.08% (the
+reference-current rows), so the references' load does not follow the
+signal. Their source must also supply the charge that each cycle draws
+at the clock edges.
+
 Performance
 -----------
 
-Every figure below comes from the ``.ci/run`` of commit 94c1d8c in a clean
+Every figure below comes from the ``.ci/run`` of commit 29c164b in a clean
 clone. Transistor rows simulate the schematic of every block, with
 estimated wire loads, and the DAC unit array drawn and its capacitance
 extracted. The stability rows judge each integrator's own network as its
@@ -485,10 +605,10 @@ capacitors high), ss_hot (1.62 V, 85 °C, high) and ff_cold (1.98 V,
      - extracted array, ``dac_caps``
    * - SNDR, -2 dBFS at 1031.25 Hz, 8 kHz band (dB)
      - at least 80
-     - 88.85
+     - 88.90
      - 90.49
      - 88.19
-     - 89.79
+     - 89.80
      - model
    * - SFDR, worst of 20 seeds of 1% (3 sigma) element mismatch (dB)
      - at least 85
@@ -499,7 +619,7 @@ capacitors high), ss_hot (1.62 V, 85 °C, high) and ff_cold (1.98 V,
      - model
    * - SFDR with a thermometer encoder, same seeds (dB)
      - stretch, at least 85
-     - 58.09
+     - 58.10
      - 58.10
      - 58.11
      - 58.19
@@ -507,7 +627,7 @@ capacitors high), ss_hot (1.62 V, 85 °C, high) and ff_cold (1.98 V,
    * - Largest stable sine, integrators within 20 dB of their OTA's mid-range gain (dBFS)
      - at least -1.0, the project's own
      - -0.2
-     - -0.2
+     - -0.1
      - -0.4
      - -0.2
      - model
@@ -517,6 +637,27 @@ capacitors high), ss_hot (1.62 V, 85 °C, high) and ff_cold (1.98 V,
      - 0
      - 0
      - 0
+     - model
+   * - Words' SNDR at R = 128 over 0 to 8 kHz less the codes' SNDR, same record (dB)
+     - at least 0, the project's own
+     - 2.29
+     - 2.30
+     - 2.27
+     - 2.34
+     - model
+   * - Chopped words against normal words at ±0.5 V, R = 1024, noise off, the farther (ppm)
+     - within 10, the project's own
+     - -0.05
+     - 0.05
+     - -0.01
+     - 0.00
+     - model
+   * - Mean word at zero input with a 5 mV offset, R = 1024, noise off, calibrated / chopped (uV)
+     - within 1, the project's own
+     - 0.00 / 0.00
+     - 0.00 / 0.00
+     - 0.00 / 0.00
+     - 0.00 / 0.00
      - model
    * - Step means, -0.5 / 0 / +0.5 V (mV)
      - agree with the transistors within 5
@@ -532,27 +673,55 @@ capacitors high), ss_hot (1.62 V, 85 °C, high) and ff_cold (1.98 V,
      -
      -
      - logic, ``encoder_tb``
-   * - Unknown output bits after reset
+   * - Encoder unknown output bits after reset
      - 0
      - 0
      -
      -
      -
      - logic, ``encoder_reset``
-   * - Setup / hold slack, routed, 5% derate (ns)
+   * - Encoder setup / hold slack, routed, 5% derate (ns)
      - at least 0
      - 2.43 / 0.19
      -
      -
      -
      - logic, ``encoder_flow``
-   * - Route violations
+   * - Encoder route violations
      - 0
      - 0
      -
      -
      -
      - logic, ``encoder_flow``
+   * - Decimator against the model's decimator, differing clocks of 1,200,000
+     - 0, at least 1,000,000 clocks
+     - 0
+     -
+     -
+     -
+     - logic, ``decimator_tb``
+   * - Decimator unknown output bits after reset
+     - 0
+     - 0
+     -
+     -
+     -
+     - logic, ``decimator_reset``
+   * - Decimator setup / hold slack, routed, 5% derate (ns)
+     - at least 0
+     - 234.78 / 0.21
+     -
+     -
+     -
+     - logic, ``decimator_flow``
+   * - Decimator route violations
+     - 0
+     - 0
+     -
+     -
+     -
+     - logic, ``decimator_flow``
 
 The stretch rows gate nothing: a model SNDR of 88 dB, and the SFDR that a
 plain thermometer encoder would give with the same 20 mismatch seeds (at
@@ -717,3 +886,12 @@ What is estimated and what is not checked
 - The first integrator's offset of 30 mismatch samples is at tt only, as the
   specification asks.
 - Clock jitter, reference noise and substrate coupling are not simulated.
+- The words' noise is an estimate from the model's noise, over 64 normal
+  or 24 chopped words, so each figure is uncertain by about 10 to 15%.
+  Their offsets and chopped gain are the model's, with its noise off.
+- The decimator drives the multiplexer only in the model. The transistor
+  loop runs each mode with ZERO and SWAP held (``make mux``), and the
+  three-mode offset deck changes them in one run.
+- The decimator's power is OpenROAD's vectorless estimate, which
+  overstates it. The gate-level figure in the design notes was made
+  outside the project's scripts.

@@ -677,9 +677,21 @@ with the DAC unit array extracted.
      - written apart from ``rtl/`` and compared with it by the encoder
        bench, with a thermometer mode as well
    * - ``source``
-     - the input of the first integrator, signal plus its noise
+     - the signal, the first integrator's input noise and the second
+       integrator's
      - kT/C and OTA1 noise from ``ktc_noise`` and ``ota_noise``, and the
        second integrator's kT/C
+   * - ``modulator``
+     - u = (0, -x or +x, as ZERO and SWAP select) + offset + noise
+     - the input multiplexer, set by the model's decimator and taken as P1
+       starts, and the first integrator's input offset, 0 unless a record
+       sets it
+   * - ``decimator``
+     - y = sum over j < 3R - 2 of h[j] c[B - 1 - j], with h the sinc³ taps
+       C(j + 2, 2) - 3 C(j - R + 2, 2) + 3 C(j - 2R + 2, 2)
+     - none. Written apart from ``rtl/`` as the direct sum, with the
+       datasheet's restarts, calibration and chopped schedule, and compared
+       with the RTL by the decimator bench
 
 The second-order NTF holds when the first integrator's coefficient is 1/4,
 the second's 2 and the flash step 125 mV. The flash, noise and capacitor
@@ -704,7 +716,12 @@ as seeded samples (noise seed 2612, 2613 for the step run) and printed as
 its in-band power at the modulator input.
 
 The table gives what the model bench took from the decks and what the
-model gave, in the ``.ci/run`` of commit 94c1d8c.
+model gave, in the ``.ci/run`` of commit 29c164b. The model's input file
+now holds the signal and the first integrator's noise apart, summed inside
+the model, where they were summed and rounded to ten digits before. That
+moved the SNDR at tt from 88.85 to 88.90 dB and at ff_cold from 89.79 to
+89.80 dB, and the largest stable sine at ss_cold from -0.2 to -0.1 dBFS,
+against the run of commit 94c1d8c. Every deck's figure stayed as it was.
 
 .. list-table::
    :header-rows: 1
@@ -760,12 +777,12 @@ model gave, in the ``.ci/run`` of commit 94c1d8c.
      - -2.3
      - -3.0
    * - SNDR (dB)
-     - 88.85
+     - 88.90
      - 90.49
      - 88.19
-     - 89.79
+     - 89.80
    * - SFDR, worst of 20 mismatch seeds, tree / thermometer (dB)
-     - 103.15 / 58.09
+     - 103.15 / 58.10
      - 103.89 / 58.10
      - 98.72 / 58.11
      - 103.69 / 58.19
@@ -776,9 +793,9 @@ model gave, in the ``.ci/run`` of commit 94c1d8c.
      - 0.46 / 0.58
 
 c1 is 1.4% above 1/4 because Cs1 is extracted and Cf1 is not (see the DAC
-array section). The model's step means at tt are -499.94, +0.06 and
-+499.88 mV against -500.06, 0.00 and +500.18 mV on transistors, so the two
-agree within 0.30 mV.
+array section). The model's step means at tt are -499.88, 0.00 and
++499.88 mV against -500.24, 0.00 and +500.06 mV on transistors, so the two
+agree within 0.36 mV.
 
 Second DAC unit drawn 2.80 um wide
    The planted model fault draws the P unit of DAC2's fourth element 2.80
@@ -960,6 +977,84 @@ port has no latency. The flow extracts parasitics with one wire RC set, so
 the slow corner is not timed with maximum RC nor the fast one with minimum
 RC. The slack left (2.4 ns setup, 0.19 ns hold) is much larger than that
 effect is expected to be, but it was not measured.
+
+Decimator logic
+---------------
+
+The decimator (``rtl/decimator.sv``) is a CIC of order 3 whose integrators
+run on every edge and are cleared only by reset. Its combs are not cleared
+at a restart either. Each comb holds its input from the previous boundary,
+so word k is exact once the combs have been loaded at boundaries k - 3 to
+k - 1 of the same ratio, which holds from word 4, and words 1 to 3 after a
+restart are never used. The scaling shift keeps one bit below the word,
+and rounding half up adds that bit, so one incrementer serves every ratio.
+The chopped sum a1 + a2 - b1 is kept in one register, and the word count
+wraps from 31 to 24, which keeps its phase modulo 8.
+
+The model's decimator (``model/decimator.sv``) is written apart from it,
+as the direct sinc³ sum of a 12,286-entry code history at each boundary,
+with the restarts, calibration and chopped schedule in plain behavioural
+code. The decimator bench (``bench/decimator_tb.sv``, Icarus) runs both
+side by side for 1,200,000 clocks and compares every output on every
+clock. Its codes come from a second-order loop of its own driven by DC
+levels and slow sines, from random codes, and from runs of +4 and -4 held
+for many words, with every RATIO from 0 to 7, both modes, changes of ratio
+and mode in the middle of a word, 31 calibrations (in both modes, five of
+them restarted by a change of RATIO or CHOP), CALIBRATE and OFFSET_LOAD
+edges while busy, offsets loaded so that words saturate, and nine resets
+in the middle of a word or a calibration. It also checks known answers
+that do not depend on the RTL (a held code c reads c·2^21 less the
+offset, and 0 when chopped) and the word schedule of every edge, and
+counts every coverage bin, an empty one being a failure. No clock
+differed over the 1,042 words compared. The planted fault, integrators and
+combs two bits short, wraps only at R = 4096 once the mean code reaches
++2 or falls below -2, and gives 126,432 differing cycles, the first at
+cycle 121,662 (R = 4096, +4 held, DATA 0 against 8388607). The reset test
+finds no unknown output bit under reset, 8 clocks after a release with
+CALIBRATE and OFFSET_LOAD high, and after a reset in the middle of a run.
+
+The readings of the datasheet that both descriptions follow, where a
+sentence left a choice, are these:
+
+- DATA, VALID and OVERRANGE change on the boundary edge, and VALID is
+  high for the cycle after it.
+- The chopped difference, the calibration sum and the offset subtraction
+  all take the rounded word before it is saturated, and saturation is
+  symmetric, so a held -4 reads -(2^23 - 1) with OVERRANGE set.
+- OVERRANGE changes only with a word that VALID strobes, and DATA keeps
+  its last word through restarts and calibrations.
+- The offset subtracted is the one stored before the edge, even when
+  OFFSET_LOAD stores a new one at that edge.
+- CALIBRATE and OFFSET_LOAD are read on every edge, so an edge that rises
+  while BUSY is high is lost, not kept for later.
+- A change of RATIO or CHOP after ZERO has fallen starts the three
+  settling words again and keeps the stored offset. One at the edge of
+  word 19 takes no word, so ZERO stays high and the calibration counts
+  again.
+- SWAP stays low through a calibration, and the chopped count after it
+  runs from the restart where ZERO falls.
+
+``flow/run.sh`` takes the decimator through the encoder's flow, at the
+same corners and derate, with CODE given half a period after ENC_CLK (the
+encoder's own output constraint) and the host's inputs and outputs half a
+period each. The placement density is 0.35 instead of the encoder's 0.6,
+because the router spent most of its time on met1 shorts at 0.6 (detailed
+routing took about 3.8 minutes against 2.6 at 0.35, on two cores). The
+longest path between registers is 53.2 ns at the slow corner, so the setup
+slack is set by the input and output delays. The hold slack comes from
+paths from the inputs, whose minimum delay of 0 needs hold buffers.
+
+OpenROAD's power figure for the decimator, 2141 uW at the slow corner and
+3196 uW at the fast one in the ``.ci/run`` of commit 29c164b, is
+vectorless. OpenSTA
+propagates the input activity through the 40-bit adders as transition
+density, which grows along the carry chains (to about 300 transitions a
+cycle on some nets), so it overstates the power many times. A zero-delay
+gate-level simulation of the routed netlist in Icarus at R = 128, with
+codes of a -2 dBFS, 1 kHz sine from a second-order loop, read back into
+OpenSTA with ``read_vcd``, gave 73.4 uW at the slow corner and 110.0 uW at
+the fast one (42% clock tree, 34% flip-flops, 24% logic). That run was
+made once with a script outside the project, and glitches are not in it.
 
 Distortion of the transistor loop
 ---------------------------------
@@ -1371,10 +1466,10 @@ Configurations side by side, nine slots
 
 Whole CI run
    The table gives each bench's analysis time a corner in the ``.ci/run``
-   of commit 94c1d8c, in minutes, as ``.ci/run`` prints it (the model bench's
-   wall time, because it runs its own decks, and the sum of the loop's three
-   runs). Every run shares the eight cores with the others, and the loop's
-   runs yield to them.
+   of commit 29c164b, in minutes, as ``.ci/run`` prints it (the model
+   bench's wall time, because it runs its own decks, the sum of the loop's
+   three runs, and the wall time of the logic benches). Every run shares
+   the eight cores with the others, and the loop's runs yield to them.
 
    .. list-table::
       :header-rows: 1
@@ -1387,144 +1482,139 @@ Whole CI run
         - Runs
         - Minutes in all
       * - loop
-        - 131.2
-        - 132.5
-        - 129.2
-        - 141.7
+        - 52.1
+        - 52.4
+        - 51.4
+        - 55.9
         - 4
-        - 534.6
+        - 211.8
       * - startup
-        - 10.5
-        - 10.8
-        - 10.5
-        - 13.4
+        - 3.4
+        - 3.7
+        - 2.8
+        - 4.0
         - 4
-        - 45.2
+        - 13.9
       * - offset_modes
-        - 5.4
-        - 5.5
-        - 4.9
-        - 5.5
-        - 4
-        - 21.3
-      * - settle2
-        - 6.7
-        - 6.6
-        - 6.6
-        - 7.3
-        - 4
-        - 27.2
-      * - model (wall)
-        - 8.0
-        - 9.8
-        - 8.3
-        - 7.2
-        - 4
-        - 33.3
-      * - settle
-        - 4.0
-        - 4.2
-        - 4.0
-        - 4.1
-        - 4
-        - 16.3
-      * - stab1
-        - 0.3
-        - 0.8
-        - 0.3
-        - 0.3
-        - 4
-        - 1.7
-      * - stab2
-        - 1.2
         - 1.4
-        - 1.0
-        - 0.4
+        - 1.6
+        - 1.4
+        - 1.6
         - 4
-        - 4.0
-      * - dac_caps
+        - 6.0
+      * - settle2
+        - 2.7
+        - 2.5
+        - 2.7
+        - 3.0
+        - 4
+        - 10.9
+      * - model (wall)
+        - 2.8
+        - 3.4
+        - 3.1
+        - 2.8
+        - 4
+        - 12.1
+      * - settle
+        - 1.4
+        - 1.6
+        - 1.5
+        - 1.6
+        - 4
+        - 6.1
+      * - stab1
+        - 0.1
         - 0.2
-        - 0.0
-        - 0.3
-        - 0.0
+        - 0.1
+        - 0.1
         - 4
         - 0.5
+      * - stab2
+        - 0.4
+        - 0.5
+        - 0.2
+        - 0.1
+        - 4
+        - 1.2
+      * - dac_caps
+        - 0.1
+        - 0.0
+        - 0.1
+        - 0.0
+        - 4
+        - 0.2
       * - offset, tt
-        - 1.0 a sample at most
+        - 0.4 a sample at most
         -
         -
         -
         - 30
-        - 21.1
-      * - encoder_flow
-        - 3.9
+        - 8.1
+      * - encoder_flow (wall)
+        - 1.4
         -
         -
         -
         - 1
-        - 3.9
-      * - encoder_tb
-        - 0.4
+        - 1.4
+      * - encoder_tb (wall)
+        - 0.1
         -
         -
         -
         - 1
-        - 0.4
-      * - encoder_reset
+        - 0.1
+      * - encoder_reset (wall)
         - 0.0
         -
         -
         -
         - 1
         - 0.0
-      * - fault dac2_unit_width
-        - 3.2
+      * - decimator_flow (wall)
+        - 5.0
         -
         -
         -
         - 1
-        - 3.2
-      * - fault encoder_dither_stage
-        - 0.3
+        - 5.0
+      * - decimator_tb (wall)
+        - 1.1
         -
         -
         -
         - 1
-        - 0.3
-      * - fault ota_tail_width
-        - 3.6
+        - 1.1
+      * - decimator_reset (wall)
+        - 0.0
         -
         -
         -
         - 1
-        - 3.6
+        - 0.0
       * - every run above
         -
         -
         -
         -
         -
-        - 716.7
+        - 278.4
 
-   CI took 53.8 minutes and 383.8 CPU-minutes, as ``.ci/run`` counts
-   them, against 62.8 and 436.4 in the run of commit e2b2879: under a
-   minute for the build, 49.1 for the rows of the models configuration
-   and 3.7 for its faults, which start only after the last row. The drawn
-   array's configuration (1.1 minutes) and ``make test`` ran beside the
-   models configuration. The table's sum is not CPU time, because the
-   loop's runs ran at a lower priority and their analysis time includes
-   the time they waited for a core. The other benches took five slots and
-   were done 40 minutes into the rows; the loop's twelve runs then had
-   the eight cores to themselves for the last 9 and ended last, at ff_cold 49.0
-   minutes after they started, just under half of the bench's 100. Every
-   other bench also stayed under half its limit, and the model bench took
-   7.2 to 9.7 CPU-minutes a corner. The saving came from the offset
-   samples (21.1 minutes of analysis in all against 40.1), the model's
-   settle copy, the three-mode offset deck and the faults (3.7 minutes
-   against 5.3). The run is still bound by its CPU time: 384 CPU-minutes
-   over eight cores is 48 minutes, and about half of it is the transistor
-   loop and start-up runs, 12 runs of 136 cycles and 4 of 114 at 5 to 6
-   CPU seconds a cycle. The 45 minutes aimed at need less CPU time in
-   those cycles, where the truncation-error control sets about 150 time
-   points a cycle at the clock edges and every looser option tried moved
-   a figure.
+   CI took 22.3 minutes and 157.1 CPU-minutes, as ``.ci/run`` counts them:
+   under a minute for the build, 19.7 for the rows of the models
+   configuration and 2.1 for its four faults, which start only after the
+   last row. The drawn array's configuration and ``make test`` ran beside
+   the models configuration. The table's sum is not CPU time, because the
+   loop's runs ran at a lower priority and their analysis time includes the
+   time they waited for a core. Every deck took about 2.5 times less
+   analysis time than in the run of commit 94c1d8c (53.8 minutes and 383.8
+   CPU-minutes), with the same decks, options and figures: the loop 52.1
+   against 131.2 minutes at tt, ``settle`` 1.4 against 4.0 and the model
+   bench 2.6 to 3.3 CPU-minutes a corner against 7.2 to 9.7. The machine of
+   this run was therefore faster, and the 45 minutes aimed at are met on
+   it, not by a change to the benches. The decimator added 5.0 minutes of
+   flow on two cores, 1.1 minutes for its bench, once more in ``make test``
+   and once for its fault, and 12 to 15 CPU-seconds a corner to the model
+   bench. Every bench stayed under half its limit, the loop at ff_cold
+   closest, at 19.7 of 100 minutes.

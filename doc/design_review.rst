@@ -187,8 +187,12 @@ that the cells name.
      - Breaks function
      - The chopped schedule is stated by windows, with the lag of four
        edges named.
-     - Covered in the next work, with the decimator and its model bench
-       figures. Not run here.
+     - Covered. The model, whose decimator drives its multiplexer with that
+       lag, reads chopped words within 0.05 ppm of normal words at +0.5 and
+       -0.5 V and R = 1024 at every corner (row ``model_chop_gain``, at
+       most 10 ppm, model), and the decimator bench compares the RTL's
+       schedule with the model's on every clock (0 differing clocks of
+       1,200,000), in the ``.ci/run`` of commit 29c164b.
    * - R15
      - The drawn OTA with one PMOS tap ring gives the input pair, whose
        body is its tail, the bulk of every other PMOS, and LVS fails.
@@ -208,13 +212,21 @@ that the cells name.
        noise seed.
      - Misses a budget
      - The residual offsets are read with the model's noise off.
-     - Covered in the next work. Not run here.
+     - Covered. With a 5 mV offset and the noise off, the mean word after a
+       calibration and the mean chopped word at R = 1024 read 0 uV at every
+       corner (rows ``model_offset_calibrated`` and
+       ``model_offset_chopped``, at most 1 uV, model, ``.ci/run`` of commit
+       29c164b). The words' noise is printed apart, as an estimate.
    * - R18
      - The words' SNDR and bandwidth would mislead against the codes'.
      - Misleads
      - The words' SNDR is printed beside the codes' and the ratio table
        gives the -3 dB bandwidth.
-     - Covered in the next work. Not run here.
+     - Covered. The words' SNDR at R = 128 is 2.27 to 2.34 dB above the
+       codes' at the four corners (row ``model_words_sndr``, at least 0,
+       model, ``.ci/run`` of commit 29c164b), and the datasheet's ratio
+       table gives each ratio's -3 dB bandwidth and says that the 8 kHz
+       band is in the codes.
    * - R19
      - A swap-mode offset deck with both inputs at VCM samples the same
        voltages in swap and normal mode and cannot fail.
@@ -342,12 +354,16 @@ that the cells name.
        ``.ci/run`` runs ``make test`` and both configurations beside one
        another, each sign-off with nine slots.
      - The run-time table in the design notes and the times that
-       ``.ci/run`` prints. CI took 53.8 minutes and 383.8
-       CPU-minutes in the ``.ci/run`` of commit 94c1d8c (rows 49.1, faults
-       3.7), within the 60 allowed, against 62.8 and 436.4 in that of
-       commit e2b2879 and 62.5 and 422 in that of commit 96c6baa. The 45
-       aimed at are not reached: the run is bound by its CPU time, about
-       half of which is the transistor loop and start-up runs.
+       ``.ci/run`` prints. CI took 22.3 minutes and 157.1
+       CPU-minutes in the ``.ci/run`` of commit 29c164b (rows 19.7, faults
+       2.1), with the decimator added, against 53.8 and 383.8 in that of
+       commit 94c1d8c and 62.8 and 436.4 in that of commit e2b2879. Every
+       deck of that run took about 2.5 times less analysis time than in
+       the run of commit 94c1d8c with the same decks, so the 45 minutes
+       aimed at are met on a faster machine, not by a change to the
+       benches. On the machine of the run of commit 94c1d8c the run is
+       bound by its CPU time, about half of which is the transistor loop
+       and start-up runs.
    * - R29
      - The datasheet said that the transistor loop at tt converts +0.5 V at
        once after +1.2 V for 64 cycles, and no record gave that run.

@@ -14,6 +14,7 @@ import matplotlib  # noqa: E402
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 
 SAMPLE_RATE = 2.048e6
 RATIOS = [2 ** (7 + ratio) for ratio in range(6)]
@@ -80,7 +81,11 @@ def main(arguments=None):
         axis.loglog(rates, [noise[mode, ratio] for ratio in RATIOS], marker=marker, label=mode)
     for rate, ratio in zip(rates, RATIOS):
         axis.annotate(f"R = {ratio}", (rate, noise["normal", ratio]), textcoords="offset points",
-                      xytext=(4, 6), fontsize=7)
+                      xytext=(4, -12), fontsize=7)
+    axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.yaxis.set_minor_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.tick_params(axis="y", which="minor", labelsize=7)
+    axis.margins(x=0.08, y=0.12)
     axis.set_xlabel("word rate before chopping (S/s)")
     axis.set_ylabel("input-referred noise (uV rms)")
     axis.set_title(options.title, fontsize=10)
