@@ -1,29 +1,11 @@
 # Encoder on sky130_fd_sc_hd
 
-FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
-PROJECT_ROOT := $(patsubst %/,%,$(dir $(FLOW_DIR)))
-SKY130_HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd
+include $(dir $(lastword $(MAKEFILE_LIST)))logic.mk
 
 # Design
 export DESIGN_NAME = encoder
-export PLATFORM = sky130hd
-export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/encoder.sv $(PROJECT_ROOT)/rtl/switching_block.sv
 export SDC_FILE = $(FLOW_DIR)/encoder.sdc
-
-# The Makefile reads the period from the SDC as picoseconds, and this SDC is in
-# nanoseconds, so the value for abc is given here.
-export ABC_CLOCK_PERIOD_IN_PS = 488281
-
-# Corners
-# The slow library is ss at 1.60 V, just under the 1.62 V minimum. At that
-# voltage the cells are slower at -40 C than at 100 C (dfrtp_1 clock to Q
-# 0.59 ns against 0.57 ns, inv_2 34 ps against 27 ps), so ss_n40C_1v60 is used.
-# ff_n40C_1v95 is the fastest library inside 1.62 to 1.98 V and -40 to 85 C.
-export CORNERS = slow fast
-export SLOW_LIB_FILES = $(SKY130_HD_LIB)__ss_n40C_1v60.lib
-export FAST_LIB_FILES = $(SKY130_HD_LIB)__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.1
 
 # Port buffers
 # buffer_ports picks a delay cell (clkdlybuf4s15_1) by default, which costs
@@ -36,5 +18,4 @@ export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 export FAST_ARRIVAL_PORTS = sel
 
 # Floorplan
-export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6

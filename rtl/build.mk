@@ -4,7 +4,7 @@ ENCODER_SOURCES := rtl/encoder_cosim.sv rtl/encoder.sv rtl/switching_block.sv
 ENCODER_BUILD := build/encoder
 ENCODER_COSIM := $(ENCODER_BUILD)/encoder_cosim.so
 
-.PHONY: encoder encoder-test encoder-tb encoder-reset
+.PHONY: encoder encoder-test
 
 encoder: $(ENCODER_COSIM)
 
@@ -29,41 +29,23 @@ encoder-test: rtl/encoder_test.sv rtl/encoder.sv rtl/switching_block.sv
 	iverilog -g2012 -Wall -o $(ENCODER_BUILD)/encoder_test.vvp $^
 	vvp -n $(ENCODER_BUILD)/encoder_test.vvp
 
-# Compare the encoder with the model encoder
+# Compare the encoder or the decimator with the model's own
 # The bench ends normally when the two disagree, so that signoff reads its
 # failure count, and the count is checked here.
-encoder-tb:
-	mkdir -p $(ENCODER_BUILD)
-	iverilog -g2012 -Wall -o $(ENCODER_BUILD)/encoder_tb.vvp -f bench/encoder_tb.f
-	vvp -n $(ENCODER_BUILD)/encoder_tb.vvp | tee $(ENCODER_BUILD)/encoder_tb.log
-	grep -qx 'encoder_tb: done' $(ENCODER_BUILD)/encoder_tb.log
-	grep -qx 'failures = 0' $(ENCODER_BUILD)/encoder_tb.log
+LOGIC_BENCHES := encoder decimator
+
+$(LOGIC_BENCHES:%=%-tb): %-tb:
+	mkdir -p build/$*
+	iverilog -g2012 -Wall -o build/$*/$*_tb.vvp -f bench/$*_tb.f
+	vvp -n build/$*/$*_tb.vvp | tee build/$*/$*_tb.log
+	grep -qx '$*_tb: done' build/$*/$*_tb.log
+	grep -qx 'failures = 0' build/$*/$*_tb.log
 
 # Check the outputs under reset
-encoder-reset:
-	mkdir -p $(ENCODER_BUILD)
-	iverilog -g2012 -Wall -o $(ENCODER_BUILD)/encoder_reset.vvp -f bench/encoder_reset.f
-	vvp -n $(ENCODER_BUILD)/encoder_reset.vvp | tee $(ENCODER_BUILD)/encoder_reset.log
-	grep -qx 'unknown_outputs = 0' $(ENCODER_BUILD)/encoder_reset.log
+$(LOGIC_BENCHES:%=%-reset): %-reset:
+	mkdir -p build/$*
+	iverilog -g2012 -Wall -o build/$*/$*_reset.vvp -f bench/$*_reset.f
+	vvp -n build/$*/$*_reset.vvp | tee build/$*/$*_reset.log
+	grep -qx 'unknown_outputs = 0' build/$*/$*_reset.log
 
-# Decimator build rules
-DECIMATOR_BUILD := build/decimator
-
-.PHONY: decimator-tb decimator-reset
-
-# Compare the decimator with the model decimator
-# As with the encoder, the bench ends normally on a mismatch so that signoff
-# reads its failure count, and the count is checked here.
-decimator-tb:
-	mkdir -p $(DECIMATOR_BUILD)
-	iverilog -g2012 -Wall -o $(DECIMATOR_BUILD)/decimator_tb.vvp -f bench/decimator_tb.f
-	vvp -n $(DECIMATOR_BUILD)/decimator_tb.vvp | tee $(DECIMATOR_BUILD)/decimator_tb.log
-	grep -qx 'decimator_tb: done' $(DECIMATOR_BUILD)/decimator_tb.log
-	grep -qx 'failures = 0' $(DECIMATOR_BUILD)/decimator_tb.log
-
-# Check the outputs under reset
-decimator-reset:
-	mkdir -p $(DECIMATOR_BUILD)
-	iverilog -g2012 -Wall -o $(DECIMATOR_BUILD)/decimator_reset.vvp -f bench/decimator_reset.f
-	vvp -n $(DECIMATOR_BUILD)/decimator_reset.vvp | tee $(DECIMATOR_BUILD)/decimator_reset.log
-	grep -qx 'unknown_outputs = 0' $(DECIMATOR_BUILD)/decimator_reset.log
+.PHONY: $(LOGIC_BENCHES:%=%-tb) $(LOGIC_BENCHES:%=%-reset)

@@ -1,9 +1,8 @@
 // Sinc3 decimation filter
 
-// Hogenauer CIC of order 3 with offset calibration and chopping. The
-// integrators add the registered code at every edge and are cleared only by
-// reset. Their two's complement wrap-around is exact, because every sinc3 sum
-// of 4-bit codes fits in 40 bits (4 + 3 x 12 at R = 4096).
+// The integrators add the registered code at every edge and are cleared only
+// by reset. Their two's complement wrap-around is exact, because every sinc3
+// sum of 4-bit codes fits in 40 bits (4 + 3 x 12 at R = 4096).
 module decimator (
     input  logic        enc_clk,
     input  logic        rst_n,

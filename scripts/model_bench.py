@@ -535,7 +535,7 @@ def read_words(path, cycles):
     rows = []
     try:
         offset = int(lines[-1][1])
-        for number, fields in enumerate(lines[:-1], start=1):
+        for fields in lines[:-1]:
             if len(fields) != 3:
                 raise ValueError
             rows.append([int(field) for field in fields])

@@ -152,7 +152,7 @@ Other targets:
 | layout/ | the klayout.db script that draws the DAC unit array, and the script that plots it |
 | rtl/ | the encoder, its switching block, the d_cosim wrapper and the Icarus test, and the decimator |
 | model/ | the real-number model, one module a block, and its own encoder and decimator |
-| flow/ | the OpenROAD configurations and constraints of the encoder and the decimator, the final timing script and the script that runs them |
+| flow/ | the OpenROAD configurations and constraints of the encoder and the decimator, their shared platform, clock and corner settings, the final timing script and the script that runs them |
 | bench/ | ngspice testbenches, each printing the figures that the limits name, and the encoder's and decimator's Icarus benches |
 | scripts/ | the loop bench (one transistor run a step, three at once, with the sinc²-weighted step means and the SEL-against-T count check), the generator of its decks and of the runs outside CI, the composition of a deck with the sign-off models and cells that the loop and model benches share, the post script of the whole-sequence deck, the model bench, spectrum and SNDR code, the flow's report reader, the flash threshold spread and the datasheet plots |
 | signoff/ | the sign-off configurations of the modulator and of the drawn array, their locked limits and the list of open items |
